@@ -1,0 +1,49 @@
+# volant-conveyor: build from source, test and sign off
+
+PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+export TMPDIR := /tmp
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/volant.toml
+
+SEQUENCER_PORTS := CLK=clk PD=pd G0=g[0] G1=g[1] G2=g[2] G3=g[3] CLAMP=clamp READY=ready
+
+.PHONY: all sequencer ip-netlist test check signoff sim-% clean
+
+all: sequencer
+
+# sequencer: RTL to kit cells to a transistor-level netlist
+sequencer: build/syn/volant_sequencer.spice build/syn/volant_sequencer.v
+
+build/syn/stdcell_typ.lib: $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+	mkdir -p $(@D)
+	cp $< $@
+
+build/syn/volant_sequencer.v build/syn/volant_sequencer.json &: rtl/volant_sequencer.sv syn/volant_sequencer.ys build/syn/stdcell_typ.lib
+	TERM=xterm yosys -q -l build/syn/yosys.log syn/volant_sequencer.ys
+
+build/syn/volant_sequencer.spice: build/syn/volant_sequencer.json syn/spice_netlist.py
+	$(PYTHON) syn/spice_netlist.py $< $(STDCELL)/spice/sg13g2_stdcell.spice \
+	  --top volant_sequencer --ports "$(SEQUENCER_PORTS)" --output $@
+
+# refresh the committed netlist that the benches include
+ip-netlist: build/syn/volant_sequencer.spice
+	cp $< ip/volant_sequencer.spice
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	$(SIGNOFF) validate $(CONFIG)
+	$(SIGNOFF) run $(CONFIG)
+
+check: test signoff
+
+# one bench at the typical corner while designing, e.g. make sim-ac
+sim-%: all
+	$(SIGNOFF) sim $(CONFIG) $* --corner tt
+
+clean:
+	rm -rf build

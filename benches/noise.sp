@@ -1,0 +1,23 @@
+volant-conveyor noise: output noise current at n = 15, VR at the top
+.include $ROOT/ip/volant.spice
+.include $ROOT/benches/fixture.spice
+.param n=15 vr={vdd}
+
+Iin mid iin dc 0 ac 1
+Vpd pd_src 0 0
+Vclk clk_src 0 0
+Vclamp clamp_src 0 0
+Xbclamp clamp_seq clamp_src vbench 0 sg13g2_buf_1
+Xdut vdd 0 vddo iref iin iout vr g0 g1 g2 g3 pd clk clamp_seq clk_gated volant_analog
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+op
+noise v(load, mid) Iin dec 20 10k 100meg
+setplot noise1
+wrdata noise.txt onoise_spectrum
+.endc
+.end

@@ -1,0 +1,4 @@
+* quasi-floating gates, each followed by its bias level; needs the variable top
+.control
+set qfg_nodes = ( v({$top}.xbias.gp) v({$top}.xbias.vbpq) v({$top}.xccii1.qfg) v({$top}.ib1) v({$top}.xcore.xccii2.qfg) v({$top}.ib2) v({$top}.xcore.xnet.cg) v({$top}.xcore.xnet.vg) )
+.endc

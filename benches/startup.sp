@@ -1,0 +1,28 @@
+volant-conveyor startup: supplies from 0 V with PD high, then PD falls, n = 15, 10 uA drawn from IIN
+.include $ROOT/ip/volant.spice
+.include $ROOT/benches/fixture.spice
+.param n=15 vr={vdd} idc=-10u
+
+Iin mid iin dc {idc}
+* supplies ramp over 2 us; PD, driven from the bench supply, is high throughout and falls at
+* 3 us; CLK runs from 2.5 us for 175 cycles, past READY (in sleep the pin gate stops it anyway)
+Vpd pd_src 0 pwl(0 0 2u {vdd} 3u {vdd} 3.0002u 0)
+Vclk clk_src 0 pulse(0 {vdd} 2.507u 0.1n 0.1n 9.9n 20n 175)
+Xdut vdd 0 vddo iref iin iout vr g0 g1 g2 g3 pd clk ready volant
+
+.control
+set num_threads=1
+set top = xdut.xanalog
+.endc
+.include $ROOT/benches/qfg_nodes.inc
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+alterparam tramp = 2u
+reset
+save i(vload) v(pd) v(ready) v(vdd) $qfg_nodes
+tran 1n 12u 0 4n
+wrdata startup.txt i(vload) v(pd) v(ready) v(vdd) $qfg_nodes
+.endc
+.end

@@ -1,0 +1,27 @@
+volant-conveyor system: wake-up by the sequencer with 10 uA drawn from IIN, then a 1 MHz tone, n = 15
+.include $ROOT/ip/volant.spice
+.include $ROOT/benches/fixture.spice
+* 300 uA at the output is 18.75 uA at the input; the tone starts once the active point is taken
+.param n=15 vr={vdd} idc=-10u amp=18.75u
+
+Iin mid iin sin({idc} {amp} 1meg 12.5u)
+* PD falls at 0.5 us; CLK runs 160 cycles, past READY, then rests low: after READY the
+* sequencer is static, and the edges of a gate-level clock would only slow the run
+Vpd pd_src 0 pwl(0 {vdd} 0.5u {vdd} 0.5002u 0)
+Vclk clk_src 0 pulse(0 {vdd} 7n 0.1n 0.1n 9.9n 20n 160)
+Xdut vdd 0 vddo iref iin iout vr g0 g1 g2 g3 pd clk ready volant
+
+.control
+set num_threads=1
+set top = xdut.xanalog
+.endc
+.include $ROOT/benches/qfg_nodes.inc
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+save i(vload) v(pd) v(ready) v(vdd) $qfg_nodes
+tran 1n 17.5u 0 4n
+wrdata system.txt i(vload) v(pd) v(ready) v(vdd) $qfg_nodes
+.endc
+.end

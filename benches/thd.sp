@@ -1,0 +1,33 @@
+volant-conveyor thd: 1 MHz tone at n = 15, 300 uA output peak, without and with the mixer DC
+.include $ROOT/ip/volant.spice
+.include $ROOT/benches/fixture.spice
+* 300 uA at the output is 18.75 uA at the input at n = 15
+.param n=15 vr={vdd} idc=0 amp=18.75u
+* distortion near -60 dB wants the tighter tolerance
+.options reltol=1e-4
+
+Iin mid iin sin({idc} {amp} 1meg 1u)
+Vpd pd_src 0 0
+Vclk clk_src 0 0
+* the clamp opens at 0.3 us, as the sequencer would after a wake
+Vclamp clamp_src 0 pwl(0 {vdd} 0.3u {vdd} 0.31u 0)
+Xbclamp clamp_seq clamp_src vbench 0 sg13g2_buf_1
+Xdut vdd 0 vddo iref iin iout vr g0 g1 g2 g3 pd clk clamp_seq clk_gated volant_analog
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+save i(vload) i(vddo)
+tran 1n 7u 0 2n
+meas tran iq_vddo avg i(vddo) from=0.8u to=1u
+let iq_out_ua = -1e6 * iq_vddo
+echo "iq_out_ua = $&iq_out_ua"
+wrdata thd.txt i(vload)
+alterparam idc = -10u
+reset
+tran 1n 7u 0 2n
+wrdata thd_dc.txt i(vload)
+.endc
+.end

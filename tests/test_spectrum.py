@@ -1,0 +1,61 @@
+import numpy as np
+import pytest
+
+from measure.spectrum import distortion
+from measure.wrdata import MeasureError
+
+F0 = 1e6
+
+
+def tone(hd2_db, hd3_db=-80.0, amplitude=300e-6, offset=20e-6, periods=6, seed=1):
+    # uneven steps, as ngspice writes them
+    rng = np.random.default_rng(seed)
+    steps = rng.uniform(0.5, 1.5, 4000)
+    time = np.cumsum(steps)
+    time = (time - time[0]) / (time[-1] - time[0]) * periods / F0
+    a2 = amplitude * 10 ** (hd2_db / 20)
+    a3 = amplitude * 10 ** (hd3_db / 20)
+    w = 2 * np.pi * F0
+    signal = (offset + amplitude * np.sin(w * time) + a2 * np.sin(2 * w * time + 0.3)
+              + a3 * np.sin(3 * w * time - 1.1))
+    return time, signal
+
+
+def test_known_hd2_returned():
+    result = distortion(*tone(-45.0), F0, periods=4)
+    assert result["hd2_db"] == pytest.approx(-45.0, abs=0.1)
+    assert result["fundamental"] == pytest.approx(300e-6, rel=2e-3)
+    assert result["thd_db"] == pytest.approx(-45.0, abs=0.1)
+
+
+def test_factor_of_two_is_seen():
+    # HD2 twice as large reads 6 dB higher, not the same
+    small = distortion(*tone(-50.0), F0, periods=4)["hd2_db"]
+    large = distortion(*tone(-50.0 + 20 * np.log10(2)), F0, periods=4)["hd2_db"]
+    assert large - small == pytest.approx(6.02, abs=0.1)
+
+
+def test_hd3_and_thd_combine():
+    result = distortion(*tone(-50.0, -46.0), F0, periods=4)
+    assert result["hd3_db"] == pytest.approx(-46.0, abs=0.1)
+    expected = 20 * np.log10(np.hypot(10 ** (-50 / 20), 10 ** (-46 / 20)))
+    assert result["thd_db"] == pytest.approx(expected, abs=0.1)
+
+
+def test_dc_does_not_enter_thd():
+    result = distortion(*tone(-60.0, offset=160e-6), F0, periods=4)
+    assert result["thd_db"] == pytest.approx(-60.0, abs=0.2)
+    assert result["mean"] == pytest.approx(160e-6, rel=1e-2)
+
+
+@pytest.mark.parametrize("damage", ["nan", "backwards", "short"])
+def test_garbled_waveform_fails(damage):
+    time, signal = tone(-45.0)
+    if damage == "nan":
+        signal[100] = np.nan
+    elif damage == "backwards":
+        time[200], time[201] = time[201], time[200]
+    else:
+        time, signal = time[:500], signal[:500]
+    with pytest.raises(MeasureError):
+        distortion(time, signal, F0, periods=4)

@@ -1,0 +1,100 @@
+# volant_ccii1 and volant_ccii2: class AB current conveyors
+
+Both cells are the CCII+ of Fig. 4 in "Low-Power Class-AB CMOS Voltage Feedback Current
+Operational Amplifier with Tunable Gain and Bandwidth" (Section III-B), mirror-imaged:
+
+- an NMOS-input five-transistor error amplifier compares X with Y and drives the gates G of a
+  PMOS cascode mirror (MP1/MCP1 to X, MP2/MCP2 to Z);
+- NMOS sinks MN1/MN2 (cascodes MCN1/MCN2) sit on a quasi-floating gate QFG. C_bat (cap_cmim) couples
+  the swing of G onto QFG, so a falling G turns the PMOS on and the NMOS off at once (class AB);
+  at DC, QFG sits on VBN, the IB diode, so the quiescent current is a copy of IB;
+- Z repeats the X devices, so I_Z = I_P - I_N = I_X;
+- R_M + C_M from G to X compensate the loop (Miller with a nulling resistor);
+- a clamp (NMOS + half-size dummy) ties QFG to VBN while CLAMP = 1;
+- sleep: PDB pulls G, the load gates and VBPC to VDD; PD pulls IB and VBNC to VSS; a foot switch
+  opens the tail and the bias legs, so the pull-up on G does not leak through the tail.
+
+CCII1 adds RT (rhigh, 490 kohm) and Cc (cap_cmim, 3.5 pF) from Z to REF.
+
+## Sizes and reasons
+
+| | CCII1 | CCII2 | reason |
+|---|---|---|---|
+| EA tail | 40 uA | 280 uA | r_i at 13 MHz; follower speed |
+| EA pair | 160/1.25 um | 30/0.5 um | offset (kit NMOS 3.9 mV um); small C on X2 |
+| X and Z branches | 25 uA | 32 uA (tt) | gm of the output stage sets r_i and the follower loop |
+| main PMOS | 20/1 | 80/0.5 | 460 uA peak in CCII2 at V_SG 0.68 V (ss) |
+| NMOS sinks | 25/0.5 | 55/0.5 | 300 uA sinking peak at ff_hot needs the wide sink |
+| C_bat | 1 pF | 2 pF | coupling 0.85; charge at wake comes from IB |
+| R_M, C_M | 6 kohm, 0.9 pF | 1.6 kohm, 2.2 pF | zero near the X pole; PM >= 45 deg with 4 kohm + 1 pF |
+| VBNC | 0.56 V | 0.79-0.89 V | CCII2: the main sinks keep V_DS at 300 uA (THD) |
+
+R_large is eight PMOS in series (0.15/10 um in CCII1, 0.15/5 um in CCII2), gates on VSS, one
+N-well on VBN. This is a change from the interface sheet (a cutoff PMOS with its gate at VDD), for
+a measured reason: with the gate at VDD the device conducts no channel current, and the 16 fA
+(ss_cold) to 0.8 pA (ff_hot) it passes is gate-overlap tunnelling from VDD, a current and not a
+conductance. The NMOS sinks' gate tunnelling (20 fA each at ss_cold, 2.5 pA at ff_hot) then set the
+`.op` level of QFG 100-140 mV below VBN (first cut, all corners), so every AC bench ran at a wrong
+quiescent current. With the gates on VSS each device sees V_SG = VBN, which tracks the PMOS threshold
+(VBN is the NMOS diode), so the stack's conductance is 1e-9 to 1e-8 S at every corner, far above
+the leakages, and eight in series keep each device within about 20 mV under a 160 mV QFG swing, so
+rectification is slow.
+
+## Measured (scratch benches in runs/ccii, ngspice, kit corners; ideal loads around the block)
+
+| figure | tt | ss_cold | ff_hot | deck |
+|---|---|---|---|---|
+| CCII2 follower, 250 ohm + 5 pF: crossover / PM | 18.9 MHz / 95 deg | 18.7 / 97 | 19.5 / 97 | F_l2_*_n15 |
+| CCII2 follower, 4 kohm + 1 pF: crossover / PM | 109 MHz / 56 deg | 126 / 48.7 | 96 / 63 | F_l2_*_n0 |
+| CCII2 quiescent, VDD + VDDO | 323 uA | 258 | 390 | F_l2 |
+| CCII2 output branch (VDDO) | 32.6 uA | 24.7 | 42.9 | F_l2 (split) |
+| CCII1 loop, 1 pF + 1 Mohm + 4 kohm: crossover / PM | 44 MHz / 56 deg | 52 / 55 | 40 / 53 | F_l1 |
+| CCII1 r_i at 13 MHz (1 MHz) | 412 ohm (78) | 375 (66) | 427 (85) | F_l1 |
+| CCII1 quiescent | 100 uA | 84 | 115 | F_l1 |
+| .op QFG minus VBN, CCII2 / CCII1 | -2.6 / -2.2 mV | -3.0 / -1.9 | +2.2 / -2.4 | F_l2, F_l1 |
+| outer loop n = 15: crossover / PM / T(100 kHz) | 10.2 MHz / 65 deg / 36.7 dB | 9.4 / 67 / 39.6 | 11.1 / 65 / 33.6 | F_ol_*_15 |
+| outer loop n = 0: crossover / PM | 14.3 MHz / 78 deg | 12.5 / 80 | 16.6 / 76 | F_ol_*_0 |
+| closed loop n = 15: gain at 100 kHz / -3 dB | 23.94 dB / 20.7 MHz | 23.97 / 17.3 | 23.86 / 26.1 | F_cl_*_15 |
+| closed loop THD of IOUT, 1 MHz, 294 uA peak, n = 15 | -50.7 dB | -50.6 | -40.0 | F_clthd |
+| CCII2 alone, THD of Z, 1 MHz, ~300 uA peak | -42.8 dB | -38.4 | -27.8 | F_thd2 |
+| CCII2 alone, Z - X copy error, HD2 / HD3 | -55 / -54 dB | -59 / -55 | -50 / -53 | F_thd2 |
+| sleep, both blocks, ff_hot: CCII1 / CCII2 VDD / VDDO | | | 12 nA / 52 nA / 12 nA | F_sleep |
+| wake, n = 15, 10 uA out of IIN: IOUT within 3 uA | 0.53 us | 0.58 | 0.45 | F_wake |
+| wake: QFG - VBN at release / worst after | <0.001 / 0.23 mV | 0.04 / 0.30 | <0.001 / 0.31 | F_wake |
+| wake: local bias at 0.8 us vs 12 us | < 0.01 % | VBPC2 1.7 %, VBNC2 0.6 %, IB2 0.2 % | < 0.01 % | F_wake |
+
+The closed-loop benches use ideal R2 = 3.5 kohm and R1 = R2/15 with 2 pF estimated on X2, REF as an
+ideal 0.66 V source, and IB as an ideal 10 uA source (in the wake bench ramping to 10 uA in 0.5 us).
+
+## Unmet, and why
+
+- CCII2's follower crosses at 17-20 MHz with 250 ohm (goal about 65 MHz). Its output stage gives
+  gm2 x 250 ohm = 0.25 at 30 uA quiescent, so the loop gain is about 4 at DC and the crossover is 4x
+  the G pole; the 4 kohm + 1 pF case then needs C_M = 2.2 pF for 45 deg at ss_cold, which sets that
+  pole. r_o of X2 at 13 MHz is therefore of order 150 ohm and 16 r_o is comparable to R2.
+- Closed-loop THD at ff_hot is -40.0 dB, on the limit (target -46). The sinks run out of gate swing
+  (G close to VDD). CCII2 alone (no outer loop) is -28 to -43 dB; its Z - X copy error is under -50 dB.
+- CCII2's VDDO branch is 32.6 uA at tt (budget 30) and 43 uA at ff_hot: 19 units instead of 22 give
+  28.5 uA but -37.5 dB THD at ff_hot.
+- CCII1: r_i at 13 MHz is 412-427 ohm at tt and ff_hot (goal about 400); 100 uA at tt (budget 80).
+- CCII1 offset: pair 200 um2 each, about 1.3 mV at 3 sigma with the kit's 3.9 mV um for NMOS
+  (1 mV needs about 500 um2 each, which would add about 1 pF on X1); systematic 0.3-0.5 mV.
+  No Monte Carlo was run; the X2-to-Z2 matching (about 1.5 % at 3 sigma sourcing, 2.5 % sinking,
+  hand estimate from the kit figures) was not simulated either.
+- At n = 0 the IOUT response peaks +11 to +15 dB at 44-52 MHz: the 1 pF on IIN resonates with
+  CCII1's inductive r_i (about 5 uH). Without the 1 pF the peak is 2.8 dB. It is outside the band,
+  but a -3 dB bandwidth read at n = 0 lands at 100-120 MHz.
+- Wake at ss_cold: VBPC of CCII2 is 1.7 % off at 0.8 us because charging C_bat through the clamp
+  draws on IB for the first 0.5 us. (3 pF of C_bat made this 13 %, so C_bat stays at 2 pF.)
+
+## Design failures met
+
+- QFG `.op` 100-140 mV below VBN: gate tunnelling, not gmin, sets a gate-at-VDD R_large. Fix: weak
+  PMOS stack with gates on VSS (above).
+- Follower unstable with 4 kohm + 1 pF (-62 deg): the output stage gain there is 16x that at 250 ohm.
+  Fix: R_M + C_M, sized at ss_cold.
+- Sleep leakage 0.7 uA in CCII2: the G pull-up leaked through the input pair and the 560-wide tail.
+  Fix: foot switch under the tail and bias legs (52 nA).
+- THD -36 dB at tt, -23 dB at ss_cold at 300 uA: the main NMOS sinks fell into triode under their
+  cascodes. Fix: VBNC 0.8-0.9 V and cascodes twice as wide; -51 dB at tt and ss_cold.
+- THD -37 dB at ff_hot: 300 uA of sink needed more gate swing than G has. Fix: sinks twice as wide.

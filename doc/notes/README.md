@@ -1,0 +1,21 @@
+# Design failures
+
+One short note per failure met while designing, with its cause and its fix. Block figures come
+from block benches run while each block was designed, which are not kept in the repository; the
+macro figures come from the sign-off benches.
+
+| Note | Block |
+|---|---|
+| [qfg-resistor-leakage](qfg-resistor-leakage.md) | conveyors, REF buffer |
+| [network-gate-leakage](network-gate-leakage.md) | feedback network |
+| [network-body-effect](network-body-effect.md) | feedback network |
+| [network-sleep-paths](network-sleep-paths.md) | feedback network |
+| [network-wake-slew](network-wake-slew.md) | feedback network |
+| [ccii2-follower-stability](ccii2-follower-stability.md) | CCII2 |
+| [ccii2-sink-headroom](ccii2-sink-headroom.md) | CCII2 |
+| [ccii-sleep-leakage](ccii-sleep-leakage.md) | conveyors, REF buffer |
+| [bias-copy-headroom](bias-copy-headroom.md) | bias |
+| [ref-impedance](ref-impedance.md) | REF buffer |
+| [ref-clamp-strength](ref-clamp-strength.md) | REF buffer |
+| [nested-loop-probe](nested-loop-probe.md) | loop bench |
+| [bandwidth-ratio](bandwidth-ratio.md) | outer loop (open) |
