@@ -12,8 +12,9 @@ Vbench vbench 0 pwl(0 {v0} {t1} {vdd})
 Vrefsup vrefsup 0 pwl(0 {v0} {t1} {vdd})
 Vmid mid 0 pwl(0 {v0/2} {t1} {vdd/2})
 
-* reference current into IREF
+* reference current into IREF, from a source with its own pin and wire capacitance
 Iref vrefsup iref dc 10u
+Cref iref 0 1p
 
 * mixer: Norton source with 1 Mohm and 1 pF to VDD/2
 Rsrc iin mid 1meg

@@ -15,23 +15,27 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
+* the supplies ramp up in 0.2 us with PD high, so the run starts from all nodes at 0 V: an
+* operating point of the sleeping macro is not always found at ss_cold
+alterparam tramp = 0.2u
+reset
 save i(vdd) i(vddo) v(iref) v(vdd) v(ready)
 tran 1n 3.6u 0 4n
-meas tran sleep_vdd avg i(vdd) from=0.3u to=0.6u
-meas tran sleep_vddo avg i(vddo) from=0.3u to=0.6u
-meas tran iref_peak max v(iref) from=0.1u to=0.6u
+meas tran sleep_vdd avg i(vdd) from=0.4u to=0.6u
+meas tran sleep_vddo avg i(vddo) from=0.4u to=0.6u
+meas tran iref_peak max v(iref) from=0.3u to=0.6u
 meas tran active_vdd avg i(vdd) from=3.2u to=3.6u
 meas tran active_vddo avg i(vddo) from=3.2u to=3.6u
 meas tran ready_high min v(ready) from=3.2u to=3.6u
 * a source's current is negative when it delivers
 let sleep_ua = -1e6 * (sleep_vdd + sleep_vddo)
-let iref_margin_mv = 1000 * (v(vdd)[0] - iref_peak)
-let active_mw = -1e3 * v(vdd)[0] * (active_vdd + active_vddo)
+let iref_margin_mv = 1000 * (vecmax(v(vdd)) - iref_peak)
+let active_mw = -1e3 * vecmax(v(vdd)) * (active_vdd + active_vddo)
 echo "sleep_ua = $&sleep_ua"
 echo "iref_margin_mv = $&iref_margin_mv"
 echo "active_mw = $&active_mw"
 * READY must be high over the active window
-let ready_ok = ready_high > v(vdd)[0] / 2
+let ready_ok = ready_high > vecmax(v(vdd)) / 2
 echo "ready_in_window = $&ready_ok"
 .endc
 .end

@@ -20,6 +20,10 @@ set top = xdut.xanalog
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
+* the supplies ramp up in 0.2 us with PD high, so the run starts from all nodes at 0 V: an
+* operating point of the sleeping macro is not always found at ss_cold
+alterparam tramp = 0.2u
+reset
 save i(vload) v(pd) v(ready) v(vdd) $qfg_nodes
 tran 1n 17.5u 0 4n
 wrdata system.txt i(vload) v(pd) v(ready) v(vdd) $qfg_nodes

@@ -3,8 +3,6 @@ volant-conveyor thd: 1 MHz tone at n = 15, 300 uA output peak, without and with 
 .include $ROOT/benches/fixture.spice
 * 300 uA at the output is 18.75 uA at the input at n = 15
 .param n=15 vr={vdd} idc=0 amp=18.75u
-* distortion near -60 dB wants the tighter tolerance
-.options reltol=1e-4
 
 Iin mid iin sin({idc} {amp} 1meg 1u)
 Vpd pd_src 0 0

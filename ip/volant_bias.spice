@@ -2,26 +2,18 @@
 .subckt volant_bias VDD VSS IREF PD PDB CLAMP CLAMPB REF IB1 IB2 IB3 REFS
 
 * NMOS reference, self-biased cascode (R sets the bottom device's Vds)
-XMN1 n1 G VSS VSS sg13_lv_nmos w=2.5u l=1u ng=1
-* 10 uA, moderate inversion, L for ro
-XMN2 G IREF n1 VSS sg13_lv_nmos w=10u l=0.5u ng=2
-* cascode, gate on the top of R
-XRN IREF G VSS rhigh w=0.5u l=4u
-* ~13 kohm; with XMN2 four times wider, XMN1 keeps ~0.2 V of Vds
+XMN1 n1 G VSS VSS sg13_lv_nmos w=2.5u l=1u ng=1  $ 10 uA, moderate inversion, L for ro
+XMN2 G IREF n1 VSS sg13_lv_nmos w=10u l=0.5u ng=2  $ cascode, gate on the top of R
+XRN IREF G VSS rhigh w=0.5u l=4u  $ ~13 kohm; with XMN2 four times wider, XMN1 keeps ~0.2 V of Vds
 
 * NMOS copy into the PMOS reference branch
-XMN3 n3 G VSS VSS sg13_lv_nmos w=2.5u l=1u ng=1
-* unit copy of XMN1
-XMN4 VBPC IREF n3 VSS sg13_lv_nmos w=10u l=0.5u ng=2
-* unit copy of XMN2
+XMN3 n3 G VSS VSS sg13_lv_nmos w=2.5u l=1u ng=1  $ unit copy of XMN1
+XMN4 VBPC IREF n3 VSS sg13_lv_nmos w=10u l=0.5u ng=2  $ unit copy of XMN2
 
 * PMOS reference, self-biased cascode
-XMP1R p1 VBP VDD VDD sg13_lv_pmos w=20u l=1u ng=4
-* 10 uA, weak inversion: saturated at ~0.1 V
-XMP2R VBP VBPC p1 VDD sg13_lv_pmos w=20u l=0.5u ng=4
-* cascode
-XRP VBP VBPC VSS rhigh w=0.5u l=4u
-* ~13 kohm: ~0.14 V of Vsd on the mirror devices, IB up to VDD - 0.2 V
+XMP1R p1 VBP VDD VDD sg13_lv_pmos w=20u l=1u ng=4  $ 10 uA, weak inversion: saturated at ~0.1 V
+XMP2R VBP VBPC p1 VDD sg13_lv_pmos w=20u l=0.5u ng=4  $ cascode
+XRP VBP VBPC VSS rhigh w=0.5u l=4u  $ ~13 kohm: ~0.14 V of Vsd on the mirror devices, IB up to VDD - 0.2 V
 
 * output current sources IB1..IB3, each a copy of the PMOS reference
 XMP11 p11 VBP VDD VDD sg13_lv_pmos w=20u l=1u ng=4
@@ -32,18 +24,13 @@ XMP31 p31 VBP VDD VDD sg13_lv_pmos w=20u l=1u ng=4
 XMP32 IB3 VBPC p31 VDD sg13_lv_pmos w=20u l=0.5u ng=4
 
 * NMOS copies for the REF buffer
-XMNT nt G VSS VSS sg13_lv_nmos w=1u l=1u ng=1
-* 4 uA error amplifier tail
-XMNS VG1 G VSS VSS sg13_lv_nmos w=0.75u l=1u ng=1
-* 3 uA follower sink
-XMNB GN G VSS VSS sg13_lv_nmos w=6.25u l=1u ng=1
-* ~30 uA through XM1, sets its Vsg and gm
-XMNQ VBPQ G VSS VSS sg13_lv_nmos w=0.625u l=1u ng=1
-* 2.5 uA into the source bias diode
+XMNT nt G VSS VSS sg13_lv_nmos w=1u l=1u ng=1  $ 4 uA error amplifier tail
+XMNS VG1 G VSS VSS sg13_lv_nmos w=0.75u l=1u ng=1  $ 3 uA follower sink
+XMNB GN G VSS VSS sg13_lv_nmos w=6.25u l=1u ng=1  $ ~30 uA through XM1, sets its Vsg and gm
+XMNQ VBPQ G VSS VSS sg13_lv_nmos w=0.625u l=1u ng=1  $ 2.5 uA into the source bias diode
 
 * REF divider, 11 of 20 equal units to VSS (0.55 VDD)
-XMDS dtop PD VDD VDD sg13_lv_pmos w=10u l=0.3u ng=2
-* sleep switch, ~1 kohm against 300 kohm (4 uA)
+XMDS dtop PD VDD VDD sg13_lv_pmos w=10u l=0.3u ng=2  $ sleep switch, ~1 kohm against 300 kohm (4 uA)
 XRD1 dtop d1 VSS rhigh w=1u l=10u
 XRD2 d1 d2 VSS rhigh w=1u l=10u
 XRD3 d2 d3 VSS rhigh w=1u l=10u
@@ -64,13 +51,11 @@ XRD17 d16 d17 VSS rhigh w=1u l=10u
 XRD18 d17 d18 VSS rhigh w=1u l=10u
 XRD19 d18 d19 VSS rhigh w=1u l=10u
 XRD20 d19 VSS VSS rhigh w=1u l=10u
-XCD VDIV VSS cap_cmim w=25u l=25u
-* ~0.9 pF, divider noise corner ~6 MHz
+XCD VDIV VSS cap_cmim w=25u l=25u  $ ~0.9 pF, divider noise corner ~6 MHz
 
 * error amplifier, NMOS pair, REF on the output side
 XMEA ed VDIV nt VSS sg13_lv_nmos w=8u l=1u ng=1
-XMEB E REFS nt VSS sg13_lv_nmos w=8u l=1u ng=1
-* weak inversion, tail keeps 0.15 V at ss_cold
+XMEB E REFS nt VSS sg13_lv_nmos w=8u l=1u ng=1  $ weak inversion, tail keeps 0.15 V at ss_cold
 XMEL1 ed ed VDD VDD sg13_lv_pmos w=2u l=2u ng=1
 XMEL2 E ed VDD VDD sg13_lv_pmos w=2u l=2u ng=1
 XCE E ez cap_cmim w=20u l=20u
@@ -79,25 +64,18 @@ XRZ ez VSS VSS rhigh w=0.5u l=24u
 * gain in phase with XM1, which halves REF's impedance at 15 MHz
 
 * level shift to the gate of XM1 (0.1 to 0.4 V over corners)
-XMSW sfd PD VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
-* sleep switch in the follower's drain
-XMSF sfd E VG1 VSS sg13_lv_nmos w=2u l=1u ng=1
-* 3 uA follower, L = 1 lifts E above the pair's tail at ff_hot
-XCG VG1 VSS cap_cmim w=18u l=18u
-* ~0.5 pF holds the gate of XM1 still at the inner loop's crossover
+XMSW sfd PD VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1  $ sleep switch in the follower's drain
+XMSF sfd E VG1 VSS sg13_lv_nmos w=2u l=1u ng=1  $ 3 uA follower, L = 1 lifts E above the pair's tail at ff_hot
+XCG VG1 VSS cap_cmim w=18u l=18u  $ ~0.5 pF holds the gate of XM1 still at the inner loop's crossover
 
 * output stage: XM1 senses REF (common gate), its drain drives the sink XM2
 * REFS is REF's sense side, joined to REF by the level above; a loop probe goes between
-XM1 GN VG1 REFS REFS sg13_lv_pmos w=40u l=0.3u ng=8
-* weak inversion, well on REF: L = 0.3 has the lowest Vsg at ss_cold
-XM2 REF GN VSS VSS sg13_lv_nmos w=40u l=0.2u ng=8
-* sinks 450 uA with GN at 0.55 V at ss_cold (L = 0.13 has a higher Vth)
+XM1 GN VG1 REFS REFS sg13_lv_pmos w=40u l=0.3u ng=8  $ weak inversion, well on REF: L = 0.3 has the lowest Vsg at ss_cold
+XM2 REF GN VSS VSS sg13_lv_nmos w=40u l=0.2u ng=8  $ sinks 450 uA with GN at 0.55 V at ss_cold (L = 0.13 has a higher Vth)
 
 * quasi-floating PMOS source
-XMP REF GP VDD VDD sg13_lv_pmos w=14u l=0.13u ng=7
-* 28 x XMPQ: ~90 uA quiescent (XM1 + XM2), 300 uA peaks
-XMPQ VBPQ VBPQ VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-* bias diode at 2.5 uA
+XMP REF GP VDD VDD sg13_lv_pmos w=14u l=0.13u ng=7  $ 28 x XMPQ: ~90 uA quiescent (XM1 + XM2), 300 uA peaks
+XMPQ VBPQ VBPQ VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1  $ bias diode at 2.5 uA
 XCB GN GP cap_cmim w=20u l=20u
 * C_bat ~0.6 pF, >10 x the gate of XMP
 * large resistor: four weak PMOS in series, gates on VSS, wells on the bias side
@@ -117,14 +95,11 @@ XMCND GP CLAMPB GP VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMCPD GP CLAMP GP VBPQ sg13_lv_pmos w=1u l=0.13u ng=1
 
 * snubber: keeps the inner loop stable when R1 is off (n = 0)
-XRS REF ns VSS rppd w=4u l=3.5u
-* ~250 ohm
-XCS ns VSS cap_cmim w=80u l=80u
-* ~10 pF, zero near 65 MHz
+XRS REF ns VSS rsil w=2u l=70u  $ 250 ohm; rsil, since rppd on a node without DC lost the .op at 85 C
+XCS ns VSS cap_cmim w=80u l=80u  $ ~10 pF, zero near 65 MHz
 
 * sleep: IREF shunt, bias lines to their off rails
-XMSH IREF PD VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
-* 10 uA at ~3 mV
+XMSH IREF PD VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1  $ 10 uA at ~3 mV
 XMOG G PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMOP1 VBP PDB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMOP2 VBPC PDB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1

@@ -11,8 +11,8 @@ The bias block turns the 10 uA reference pushed into IREF into three 10 uA curre
 **REF buffer.** The buffer sinks the DC that R1 delivers (n times the mixer DC) through a driven NMOS, and sources AC through a PMOS on a quasi-floating gate, as the architecture requires. Its core is a flipped voltage follower:
 
 - XM1, a PMOS with its source and well on REF and its gate on VG1, carries a fixed ~30 uA set by XMNB at its drain GN. Any change of REF turns into a large swing on GN.
-- GN drives the sink XM2 directly, and through C_bat (XCB, 0.6 pF) the gate GP of the source XMP. GP takes its DC from VBPQ through a cutoff PMOS (XMR, well on VBPQ), and XMP is 28 times the bias diode XMPQ, so its quiescent current (~90 uA) covers XM1 and leaves ~50 uA in XM2.
-- This local loop has a single high-impedance node (GN), so it crosses near 150 to 190 MHz. The 250 ohm + 10 pF snubber on REF (XRS, XCS) gives the REF node a real part above ~65 MHz, so the loop keeps its margin when R1 is off (n = 0) and REF sees only capacitance.
+- GN drives the sink XM2 directly, and through C_bat (XCB, 0.6 pF) the gate GP of the source XMP. GP takes its DC from VBPQ through four weak PMOS in series (XMR1 to XMR4, 0.15/10 um, gates on VSS, wells on VBPQ, about 8 Mohm), and XMP is 28 times the bias diode XMPQ, so its quiescent current (~90 uA) covers XM1 and leaves ~50 uA in XM2.
+- This local loop has a single high-impedance node (GN), so it crosses near 150 to 190 MHz. The 250 ohm (rsil) + 10 pF snubber on REF (XRS, XCS) gives the REF node a real part above ~65 MHz, so the loop keeps its margin when R1 is off (n = 0) and REF sees only capacitance.
 - A five-transistor NMOS error amplifier compares REF with VDIV and sets VG1 through a 3 uA NMOS follower. VG1 sits between 0.1 V (ss_cold) and 0.37 V (ff_hot), which no NMOS-input amplifier output can reach directly at REF's common mode. Its compensation is 0.6 pF in series with ~80 kohm (XCE, XRZ). Below ~3 MHz it is a slow integrator that fixes REF's DC level; above that the resistor gives a flat gain in phase with XM1, which roughly halves REF's impedance at 15 MHz. XCG (0.5 pF) on VG1 keeps XM1's gate still at the local loop's crossover.
 
 **Sleep.** PD = 1 shunts IREF to VSS through XMSH (the pin sits at ~3 mV with 10 uA forced in, and nothing on IREF connects to VDD), pulls G, VG1, GN and REF to VSS, and pulls VBP, VBPC, VBPQ and the amplifier's load gate to VDD. The divider and the follower have PMOS switches on PD in their supply paths. The amplifier output E is pulled to VDD rather than VSS: pulled low, the input pair became a leaking NMOS between the pulled-up load and E (50 nA at ff_hot). CLAMP = 1 ties GP to VBPQ through a 2 um CMOS switch with half-size dummies. Both halves are needed, because at ss_cold VBPQ sits mid-supply (0.52 V).
@@ -67,5 +67,13 @@ Two corner crossings were run once as well. At ss, 1.14 V and 85 C the impedance
 - Z_REF at 15 MHz reaches 23.4 ohm at the ss, 85 C crossing, close to the 25 ohm target.
 - At ff_hot the outputs run 2.5 % high, mostly the NMOS copy (XMN3 against XMN1).
 - REF sits 2 to 7 mV above VDIV (systematic offset of the error amplifier and the load on its output).
-- Operating points with CLAMP = 0 are not trusted. With the clamp open, `.op` puts GP at 0.94 V instead of VBPQ (0.68 V at tt), because gmin outweighs the cutoff PMOS. The benches take the operating point with CLAMP = 1, or hold GP to VBPQ with a bench-only 1 MH inductor for the AC runs.
+- The first cut's cutoff PMOS (gate at VDD) passed less than the leakage on GP, and `.op` put GP at 0.94 V instead of VBPQ with the clamp open. The weak PMOS stack now holds GP within 0.6 mV of VBPQ at `.op` at every corner (the `ac` bench's qfg_ref_mv), so no bench needs the clamp closed or an inductor to find the operating point.
 - Not run yet: mismatch samples, noise, and the buffer inside the whole macro.
+
+## Integration changes
+
+- REF's sense side is the port REFS (the gate of the error amplifier's REF input and the source of
+  XM1), joined to REF by the top level, so that the `loop` bench can probe the REF loop.
+- The large resistor on GP and the snubber resistor changed as described above.
+- The figures above come from block benches run while the block was designed, with ideal loads;
+  they are not kept in the repository. The macro's figures are in the README.

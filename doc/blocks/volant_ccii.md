@@ -14,7 +14,10 @@ Operational Amplifier with Tunable Gain and Bandwidth" (Section III-B), mirror-i
 - sleep: PDB pulls G, the load gates and VBPC to VDD; PD pulls IB and VBNC to VSS; a foot switch
   opens the tail and the bias legs, so the pull-up on G does not leak through the tail.
 
-CCII1 adds RT (rhigh, 490 kohm) and Cc (cap_cmim, 3.5 pF) from Z to REF.
+CCII1 adds RT (rhigh, 490 kohm) and Cc (cap_cmim, 3.5 pF) from Z to REF. A version with a
+damper on X (1.46 kohm with 10 pF to REF) and Cc of 5 pF brought the bandwidth ratio to 1.7 at tt,
+but with the reworked CCII2 it stopped the wake-up transient; it is kept in the attempts and the
+design notes, not in the macro.
 
 ## Sizes and reasons
 
@@ -22,14 +25,16 @@ CCII1 adds RT (rhigh, 490 kohm) and Cc (cap_cmim, 3.5 pF) from Z to REF.
 |---|---|---|---|
 | EA tail | 40 uA | 280 uA | r_i at 13 MHz; follower speed |
 | EA pair | 160/1.25 um | 30/0.5 um | offset (kit NMOS 3.9 mV um); small C on X2 |
-| X and Z branches | 25 uA | 32 uA (tt) | gm of the output stage sets r_i and the follower loop |
+| X and Z branches | 25 uA | 20 uA (tt), 15.5 (ss_cold), 22.8 (ff_hot) | output-branch budget 30 uA at ff_hot, which carries 6 uA of the loop's DC as well |
 | main PMOS | 20/1 | 80/0.5 | 460 uA peak in CCII2 at V_SG 0.68 V (ss) |
-| NMOS sinks | 25/0.5 | 55/0.5 | 300 uA sinking peak at ff_hot needs the wide sink |
-| C_bat | 1 pF | 2 pF | coupling 0.85; charge at wake comes from IB |
-| R_M, C_M | 6 kohm, 0.9 pF | 1.6 kohm, 2.2 pF | zero near the X pole; PM >= 45 deg with 4 kohm + 1 pF |
-| VBNC | 0.56 V | 0.79-0.89 V | CCII2: the main sinks keep V_DS at 300 uA (THD) |
+| NMOS sinks | 25/0.5 | 110/0.5, 44 units | twice the area (X-Z matching), low density (swing); IB diode 26 of the same units |
+| C_bat | 1 pF | 4 pF | coupling 0.85 onto the wider sinks |
+| R_M, C_M | 6 kohm, 0.9 pF | 2.1 kohm, 4 pF | zero near the X pole; PM >= 45 deg with 4 kohm + 1 pF at the lower quiescent |
+| EA mirror load | | 60/0.5 | G reaches VDD - 0.1 V: the sink peak at ff_hot |
+| EA tail bias | IB diode | own diode from an 11 uA PMOS copy | the IB diode now has sink units |
+| VBNC | 0.56 V | 0.70 (ss_cold), 0.64 (tt), 0.58 V (ff_hot) | CCII2: NMOS diode at the cascode's peak density + 5 uA x 50 kohm: the Z cascode stays saturated at IOUT = VDD/2 - 0.15 V |
 
-R_large is eight PMOS in series (0.15/10 um in CCII1, 0.15/5 um in CCII2), gates on VSS, one
+R_large is eight PMOS in series (0.15/10 um in CCII1, 0.5/5 um in CCII2), gates on VSS, one
 N-well on VBN. This is a change from the interface sheet (a cutoff PMOS with its gate at VDD), for
 a measured reason: with the gate at VDD the device conducts no channel current, and the 16 fA
 (ss_cold) to 0.8 pA (ff_hot) it passes is gate-overlap tunnelling from VDD, a current and not a
@@ -98,3 +103,12 @@ ideal 0.66 V source, and IB as an ideal 10 uA source (in the wake bench ramping 
 - THD -36 dB at tt, -23 dB at ss_cold at 300 uA: the main NMOS sinks fell into triode under their
   cascodes. Fix: VBNC 0.8-0.9 V and cascodes twice as wide; -51 dB at tt and ss_cold.
 - THD -37 dB at ff_hot: 300 uA of sink needed more gate swing than G has. Fix: sinks twice as wide.
+
+## Integration changes
+
+- Each conveyor's error amplifier senses X through its own port XS, which the top level joins to X.
+  The `loop` bench puts Tian's probe between them.
+- The nulling resistors (R_M) are rsil, not rppd: the kit's resistor
+  models on these zero-current nodes lost the operating point at 85 C, and rhigh's temperature
+  coefficient moved CCII2's zero too far at ss_cold (see the design note on the hot-corner
+  operating point). rppd stays for CCII2's VBNC offset and tail bleed, which carry DC.

@@ -8,7 +8,7 @@ Sixteen identical PMOS units (W/L = 36/1.5 um, four fingers) sit in one N-well a
 
 The gate driver sets the units' overdrive with a current, not with VDD or a threshold. IB (10 uA into the pin) feeds an NMOS diode, and a copy of it is the tail of an NMOS pair with VR on one gate and REF on the other. The VR side feeds a PMOS diode, a 3/4 copy of which feeds the sink diode, so the sink draws 7.5 uA from the replica when VR is well above REF. The replica is one unit finger (9/1.5 um), diode-connected with its source and well on REF, so its V_SG is the units' V_SG at the same current density as a quarter unit. As VR falls through REF the pair steers the current to the dump and R2 rises. At VR = VDD all of the tail current reaches the sink at every corner, and R2 at n = 15 stays at 2.96 to 3.00 kohm over the three corners because the overdrive tracks the mobility.
 
-CG takes its DC from V_G through a 2 Mohm rhigh resistor. Its AC comes from the units' own channels and from one coupling device per unit (a PMOS of 14.2/1.5 um with source and drain on X2, in the same well) on every gate line. With the well fixed at REF, the triode current is I = beta (V_ov v + a v^2 - (m/2) v^2) for a gate that moves by a v, where m (about 1.2) is the slope factor. Holding the gate at the channel midpoint (a = 0.5) leaves the body-effect term, which we measured at -32 dB HD2 at 75 mV. The gate must move by a = m/2, about 0.61 of the X2 swing. Because the coupling device is one per unit and rides on the same line, a is the same at every n (0.607 to 0.608 at n = 15 in all three corners), and since it is gate oxide like the units it tracks them over process, which MIM capacitors did not.
+CG takes its DC from V_G through a 0.4 Mohm rhigh resistor (2 Mohm in the block benches below). Its AC comes from the units' own channels and from one coupling device per unit (a PMOS of 14.2/1.5 um with source and drain on X2, in the same well) on every gate line. With the well fixed at REF, the triode current is I = beta (V_ov v + a v^2 - (m/2) v^2) for a gate that moves by a v, where m (about 1.2) is the slope factor. Holding the gate at the channel midpoint (a = 0.5) leaves the body-effect term, which we measured at -32 dB HD2 at 75 mV. The gate must move by a = m/2, about 0.61 of the X2 swing. Because the coupling device is one per unit and rides on the same line, a is the same at every n (0.607 to 0.608 at n = 15 in all three corners), and since it is gate oxide like the units it tracks them over process, which MIM capacitors did not.
 
 When CLAMP = 1, an NMOS switch with half-size dummies ties CG to V_G. During the clamp a 4x copy of the replica and sink joins V_G, so V_G and the 12 pF of CG settle from either side in about 0.4 us. The copy's sink is gated at its source, and the main sink and the sink diode have matching always-on source switches so that the copy runs at the same current density. When CLAMP falls the copy drops out.
 
@@ -39,7 +39,7 @@ PD = 1 opens the PMOS source switches of the turn-around diode and its copy and 
 | replica | 9/1.5 um | one unit finger at 7.5 uA gives 0.12 V overdrive at ss_cold |
 | sink pair | 20/1 um | weak inversion, so that it saturates near 0.1 V |
 | steering pair | 10/0.5 um | weak inversion, so that TAIL stays 60 mV above V_dsat at ss_cold and VR_low |
-| rhigh | 0.5/735 um, 2 Mohm | trade between HD2 (phase of the gate coupling) and gate leakage drop |
+| rhigh | 0.5/147 um, 0.4 Mohm | gate leakage drops under 5 mV at ff_hot; 2 Mohm left 17.7 mV |
 
 A unit's gate capacitance is 0.55 pF (Cgs = Cgd = 0.26 pF, tt, VR top), and a coupling device adds 0.22 pF, so CG carries 12.3 pF at n = 15.
 
@@ -105,3 +105,14 @@ Not run yet: the network inside the loop with the conveyors, the crossing corner
 | a series cut switch starved the pair at ss_cold | a PMOS with its gate at 0 and its source at 0.55 V had no overdrive | move the cut switches to the diodes' sources at VDD |
 | V_G 7 to 12 % off 0.8 us after PD falls | 7.5 uA slewing 13 pF of CG down after REF rose | 4x replica and sink copy joined during CLAMP |
 | 33 to 107 uA from REF in sleep if REF stays up | the sleep pull-down on V_G with the replica diode from REF | V_G left on the replica diode in sleep |
+
+## Integration changes
+
+- In the macro the 2 Mohm resistor left CG 7 mV (tt) to 17.7 mV (ff_hot) above V_G at `.op`, which
+  broke the 5 mV rule for quasi-floating gates. It is now 0.4 Mohm: 1.5 mV at tt and 3.9 mV at
+  ff_hot (the `ac` bench's qfg_network_mv). The coupling corner rises to about 30 kHz at n = 15;
+  at low n, where few gate lines load CG, the resistor is no longer large against the gate node's
+  impedance at 1 MHz, so the network's HD2 at n = 0 and 1 is worse than the block figures below.
+  The block figures were not rerun with 0.4 Mohm.
+- The block figures come from block benches run while the block was designed; they are not kept
+  in the repository. The macro's figures are in the README.

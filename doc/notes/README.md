@@ -19,3 +19,6 @@ macro figures come from the sign-off benches.
 | [ref-clamp-strength](ref-clamp-strength.md) | REF buffer |
 | [nested-loop-probe](nested-loop-probe.md) | loop bench |
 | [bandwidth-ratio](bandwidth-ratio.md) | outer loop (open) |
+| [ccii1-input-resonance](ccii1-input-resonance.md) | CCII1 |
+| [rppd-convergence](rppd-convergence.md) | all (resistor model) |
+| [wake-timestep](wake-timestep.md) | CCII1 with CCII2 (open) |

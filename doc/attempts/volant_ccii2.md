@@ -1,0 +1,36 @@
+# volant_ccii2 attempts
+
+All figures from `signoff sim signoff/volant.toml BENCH --corner ... --samples 0` on the schematic
+unless a scratch deck is named (kit corners, the thd bench's own netlist).
+
+| # | change | iq_out_ua tt/ss/ff | thd_db tt/ss/ff | thd_dc_db tt/ss/ff | loop pm_ccii2 / pm_outer tt, ss | kept |
+|---|---|---|---|---|---|---|
+| 0 | baseline (main) | 38.2 / 28.6 / 47.8 | -49.9 / -50.9 / -39.2 | -44.9 / -44.5 / -46.6 | 57.5/55.1, 52.9/57.5 (ff_hot: .op fails) | - |
+| a1 | sinks 110/1 (44 u), IB diode + XMC1 2.5/1 units (24 u), tail from own diode (PMOS copy), PMOS 80/1, C_bat 4 pF, VBNC = short diode + 50 k | 24.0 / 19.4 / 29.0 | -45.9 / -44.3 / -32.1 | -38.5 / -40.0 / -39.2 | not run | no: PMOS 80/1 triode at the 460 uA source peak (V_SD 0.24 V), Z sink peak short at ff_hot |
+| b1 | a1 with PMOS 80/0.5, sink and diode units 2.5/0.5 | 24.5 / 18.6 / 31.1 | -47.7 / -46.4 / -36.7 | -44.9 / -44.6 / -45.7 | not run | no: ff_hot G stops at VDD-0.15 V |
+| b2 | 66 sink units, diode 39, C_bat 6 pF | 23.7 / 17.8 / 30.6 | -46.9 / -45.6 / -38.3 | -44.8 / -44.7 / -45.7 | not run | no |
+| b3 | b2 + EA load 40/0.5 | 23.4 / 17.6 / 29.7 | -47.0 / -45.8 / -43.7 | -44.8 / -44.7 / -45.4 | 18.6/50.7, 10.9/-132.9 | no: unstable at n = 0 (4 k + 1 pF) |
+| - | VBNC change alone on the baseline | | | | ss: 52.0/56.8 | (diagnosis: VBNC is not the PM loss) |
+| - | b3 variants at ss_cold: R_M 2.9 k / C_M 2.2 p: 20.1; R_M 2.4 k, C_M 3.3 p: 29.6 | | | | | no |
+| c0 | 44 sinks, diode 26, C_bat 4 p, EA load 40/0.5: R_M 2.4k/C_M 3.3p 39.3; R_M 3.5k: 23.4; C_M 4.7p: 44.6; R_M 1.9k/C_M 4.7p: 58.0 but outer 44.3; R_M 1.9k/C_M 3.3p: 44.0 | | | | ss only | no |
+| c1 | 44 sinks, diode 26, C_bat 4 p, EA load 40/0.5, R_M 2.1 k, C_M 4 pF | 22.7 / 17.3 / 28.7 | -44.5 / -42.4 / -39.5 | -44.5 / -44.5 / -45.2 | 51.7/48.2, 47.7/47.3 (ff_hot .op fails) | no: ff_hot THD |
+| c2 | c1 with 66 sinks, diode 40, C_bat 6 p | ff 29.1 | ff -41.8 | | ss 36.3/44.2 | no: PM |
+| c3 | 55 sinks, diode 33, C_bat 5 p, VBNC R 42 k | ff 28.1 | ff -40.2 | | ss 40.1/45.4 | no |
+| c4 | c1 with EA load 60/0.5 | 22.6 / 17.2 / 28.4 | -44.5 / -42.5 / -42.1 | -44.5 / -44.5 / -45.1 | 50.2/48.2, 46.4/47.4 (ff_hot .op fails) | step |
+| c5 | c1 with EA load 80/0.5 | ff 28.2 | ff -43.6 | | ss 45.4/47.4 | no: margin 0.4 deg |
+| final | c4 + R_large devices 0.5 um wide (QFG 6.7 -> 1.8 mV at tt) + 200 k bleed on the tail diode (ff_hot .op) | 22.6 / 17.3 / 28.4 | -43.9 / -41.5 / -42.4 | -44.4 / -44.5 / -45.1 | 54.7/48.4, 52.0/48.6, ff_hot 61.2/48.4 | yes |
+
+Final, other benches: ac qfg_ccii2_mv 1.83 / 1.14 / 1.12 mV, bw_mhz 16.2 / 13.5 / 20.7 (base ff_hot 33.5).
+loop pm_ccii1 50.8 / 51.6 / 47.2, pm_reference 70.8 / 73.4 / 67.6.
+
+Gain under mismatch (goal 2): the c4 run (tt, 20 samples) was stopped after one sample to stay in
+the time box; the final's run was started at the end (see report for what finished). Baseline
+(main build, 20 samples): worst 0.515 dB (sample 9, VR low, n = 15); the n = 0 spread (sigma about
+0.09 dB) is the X2-Z2 copy, the nominal -0.31 dB at VR low is the outer loop gain. Hand estimate for
+the final: sink area x2 -> copy sigma about 0.07 dB, worst of 20 about 0.45 dB: likely still missed.
+| final2 | final with the tail diode's source on VSS (sleep leak through FOOT -> TB found in a scratch op: 176 nA -> 69 nA at ff_hot, base 69 nA) | 22.7 / 17.3 / 28.4 | -43.5 / -41.1 / -42.9 | -44.4 / -44.4 / -45.0 | 57.0/47.7, 54.0/48.0; ff_hot .op fails (as the baseline) | yes, handed back |
+
+final2 ac: qfg_ccii2_mv 1.83 / 1.14 / 1.22, bw_mhz 15.8 / 13.3 / 20.0.
+supply ff_hot (run on `final`, before the leak fix): sleep_ua 1.23 (whole macro), active_mw 0.93
+(at ff_hot; the row is at tt, not run). Gain under mismatch: not run on final2 (time box); the run
+on `final` was stopped after the nominal and one sample when the sleep leak was found.
