@@ -15,6 +15,8 @@ set num_threads=1
 set top = xdut.xanalog
 .endc
 .include $ROOT/benches/qfg_nodes.inc
+* transients of the whole macro want the tighter tolerance
+.options reltol=1e-4
 .control
 set wr_singlescale
 set wr_vecnames
@@ -22,7 +24,7 @@ option numdgt=7
 alterparam tramp = 2u
 reset
 save i(vload) v(pd) v(ready) v(vdd) $qfg_nodes
-tran 1n 12u 0 4n
+tran 1n 12u 0 3n
 wrdata startup.txt i(vload) v(pd) v(ready) v(vdd) $qfg_nodes
 .endc
 .end

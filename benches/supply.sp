@@ -1,6 +1,8 @@
 volant-conveyor supply: asleep with CLK running, then idle and awake, n = 15, VR at the top
 .include $ROOT/ip/volant.spice
 .include $ROOT/benches/fixture.spice
+* transients of the whole macro want the tighter tolerance
+.options reltol=1e-4
 .param n=15 vr={vdd}
 
 Iin mid iin dc 0
@@ -20,7 +22,7 @@ option numdgt=7
 alterparam tramp = 0.2u
 reset
 save i(vdd) i(vddo) v(iref) v(vdd) v(ready)
-tran 1n 3.6u 0 4n
+tran 1n 3.6u 0 3n
 meas tran sleep_vdd avg i(vdd) from=0.4u to=0.6u
 meas tran sleep_vddo avg i(vddo) from=0.4u to=0.6u
 meas tran iref_peak max v(iref) from=0.3u to=0.6u

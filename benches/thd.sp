@@ -1,6 +1,8 @@
 volant-conveyor thd: 1 MHz tone at n = 15, 300 uA output peak, without and with the mixer DC
 .include $ROOT/ip/volant.spice
 .include $ROOT/benches/fixture.spice
+* transients of the whole macro want the tighter tolerance
+.options reltol=1e-4
 * 300 uA at the output is 18.75 uA at the input at n = 15
 .param n=15 vr={vdd} idc=0 amp=18.75u
 

@@ -45,12 +45,16 @@ XMCL QFG CLAMP IB VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  $ passes the VBN level
 XMCD QFG CLAMPB QFG VSS sg13_lv_nmos w=0.15u l=0.13u ng=1  $ half-size dummy, cancels injection
 
 * Miller compensation, G to X
-XRM G GM VSS rsil w=0.5u l=434u  $ nulling resistor 6 kohm; rsil holds it over the corners
-XCM GM X cap_cmim w=24.5u l=24.5u  $ Miller capacitor 0.9 pF: 45 deg (ss) against r_i
+XRM G GM VSS rsil w=0.5u l=362u  $ nulling resistor 5 kohm; rsil holds it over the corners
+XCM GM X cap_cmim w=22.4u l=22.4u  $ Miller capacitor 0.75 pF: the damper lowers Z at X; 54 deg tt, 58 ss
 
 * transimpedance RT || Cc, Z to REF
 XRT Z REF VSS rhigh w=0.5u l=150u  $ RT about 490 kohm: loop gain > 60 at 100 kHz
-XCC Z REF cap_cmim w=48.3u l=48.3u  $ Cc 3.5 pF: outer loop 10 MHz, 64 deg at n = 15; 78 deg at n = 0
+XCC Z REF cap_cmim w=57.7u l=57.7u  $ Cc 5 pF: outer crossover 9 MHz at n = 15 under the damper's pole; T(100 kHz) 60
+
+* damper on X: R_D + C_D to REF
+XRD X DX VSS rsil w=1u l=207u  $ R_D 1.46 kohm: takes the input current r_i leaves above 20 MHz
+XCD DX REF cap_cmim w=81.6u l=81.6u  $ C_D 10 pF: R_D acts above 11 MHz, no DC path on X
 
 * sleep switches
 XSG G PDB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1  $ PMOS gates to VDD
@@ -66,6 +70,7 @@ Cw_D1 D1 VSS 5f
 Cw_TAIL TAIL VSS 5f
 Cw_QFG QFG VSS 5f
 Cw_GM GM VSS 2f
+Cw_DX DX VSS 3f
 Cw_SPX SPX VSS 3f
 Cw_SPZ SPZ VSS 3f
 Cw_SNX SNX VSS 3f

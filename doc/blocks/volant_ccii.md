@@ -14,10 +14,13 @@ Operational Amplifier with Tunable Gain and Bandwidth" (Section III-B), mirror-i
 - sleep: PDB pulls G, the load gates and VBPC to VDD; PD pulls IB and VBNC to VSS; a foot switch
   opens the tail and the bias legs, so the pull-up on G does not leak through the tail.
 
-CCII1 adds RT (rhigh, 490 kohm) and Cc (cap_cmim, 3.5 pF) from Z to REF. A version with a
-damper on X (1.46 kohm with 10 pF to REF) and Cc of 5 pF brought the bandwidth ratio to 1.7 at tt,
-but with the reworked CCII2 it stopped the wake-up transient; it is kept in the attempts and the
-design notes, not in the macro.
+CCII1 adds RT (rhigh, 490 kohm) and Cc (cap_cmim, 5 pF) from Z to REF, and a damper on X:
+R_D (rsil, 1.46 kohm) in series with C_D (cap_cmim, 10 pF) to REF. Without it, r_i (an inductance
+of about 5 uH, C_G / (gm1 gm_out)) resonates with the 1 pF of the source and X's own capacitance at
+45-55 MHz, |Z| at IIN reaches 3.5 kohm, and at n = 0 the input current passes R2 into X2 (the direct
+transmission G_o of equation 1 of the paper): the n = 0 bandwidth was 87 MHz against 27 MHz at n = 15.
+R_D caps |Z| at IIN near 1.1-1.4 kohm; it also splits the feedback current with r_i, a pole at
+R_D / (2 pi L) ~ 46 MHz in the outer loop, which Cc 5 pF (crossover down to 9-10 MHz at n = 15) pays for.
 
 ## Sizes and reasons
 
@@ -29,7 +32,7 @@ design notes, not in the macro.
 | main PMOS | 20/1 | 80/0.5 | 460 uA peak in CCII2 at V_SG 0.68 V (ss) |
 | NMOS sinks | 25/0.5 | 110/0.5, 44 units | twice the area (X-Z matching), low density (swing); IB diode 26 of the same units |
 | C_bat | 1 pF | 4 pF | coupling 0.85 onto the wider sinks |
-| R_M, C_M | 6 kohm, 0.9 pF | 2.1 kohm, 4 pF | zero near the X pole; PM >= 45 deg with 4 kohm + 1 pF at the lower quiescent |
+| R_M, C_M | 5 kohm, 0.75 pF | 2.1 kohm, 4 pF | zero near the X pole; PM >= 45 deg with 4 kohm + 1 pF at the lower quiescent |
 | EA mirror load | | 60/0.5 | G reaches VDD - 0.1 V: the sink peak at ff_hot |
 | EA tail bias | IB diode | own diode from an 11 uA PMOS copy | the IB diode now has sink units |
 | VBNC | 0.56 V | 0.70 (ss_cold), 0.64 (tt), 0.58 V (ff_hot) | CCII2: NMOS diode at the cascode's peak density + 5 uA x 50 kohm: the Z cascode stays saturated at IOUT = VDD/2 - 0.15 V |
@@ -71,6 +74,16 @@ rectification is slow.
 The closed-loop benches use ideal R2 = 3.5 kohm and R1 = R2/15 with 2 pF estimated on X2, REF as an
 ideal 0.66 V source, and IB as an ideal 10 uA source (in the wake bench ramping to 10 uA in 0.5 us).
 
+## CCII1 after the damper (sign-off benches, VR top, --samples 0)
+
+| figure | tt | ss_cold | ff_hot | bench |
+|---|---|---|---|---|
+| bw_ratio | 1.71 (scratch, codes 0/1/15) | 1.970 | op fails, codes 0-8 | gain |
+| bandwidth n = 15 | 19.7 MHz | 16.3 | 22.7 | ac |
+| gain error | 0.31 dB (A) | 0.18 | - | gain |
+| pm outer / ccii1 | 57.6 / 54.0 deg | 60.3 / 58.4 | see attempts | loop |
+| n = 0 peak | +2.3 dB at 22 MHz | +0.9 dB | - | scratch |
+
 ## Unmet, and why
 
 - CCII2's follower crosses at 17-20 MHz with 250 ohm (goal about 65 MHz). Its output stage gives
@@ -108,7 +121,7 @@ ideal 0.66 V source, and IB as an ideal 10 uA source (in the wake bench ramping 
 
 - Each conveyor's error amplifier senses X through its own port XS, which the top level joins to X.
   The `loop` bench puts Tian's probe between them.
-- The nulling resistors (R_M) are rsil, not rppd: the kit's resistor
+- The nulling resistors (R_M) and CCII1's damper resistor are rsil, not rppd: the kit's resistor
   models on these zero-current nodes lost the operating point at 85 C, and rhigh's temperature
   coefficient moved CCII2's zero too far at ss_cold (see the design note on the hot-corner
   operating point). rppd stays for CCII2's VBNC offset and tail bleed, which carry DC.

@@ -21,4 +21,4 @@ macro figures come from the sign-off benches.
 | [bandwidth-ratio](bandwidth-ratio.md) | outer loop (open) |
 | [ccii1-input-resonance](ccii1-input-resonance.md) | CCII1 |
 | [rppd-convergence](rppd-convergence.md) | all (resistor model) |
-| [wake-timestep](wake-timestep.md) | CCII1 with CCII2 (open) |
+| [wake-timestep](wake-timestep.md) | whole-circuit benches |

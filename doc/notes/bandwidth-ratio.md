@@ -10,9 +10,8 @@ transmission of equation 1 holds the gain near one far beyond the loop's bandwid
 (1 + n) r_o term of the loop gain, with CCII2's output impedance high above 10 MHz, lowers the
 crossover.
 
-Tried: a series R-C damper from X1 to REF (1.46 kohm, 10 pF) caps the impedance at IIN, and Cc
-went from 3.5 to 5 pF to pay for the pole the damper adds. The ratio came down to 1.71 at tt with
-the first CCII2; with the reworked CCII2 (lower quiescent, slower follower) it was 2.3 to 2.8 over
-the corners, and that pair stopped the wake-up transient (wake-timestep), so the macro keeps the
-first CCII1. The attempts are recorded in doc/attempts. The row stays open: the next step is a
-faster CCII1 loop (a smaller r_i inductance) within the power budget, or a lower CCII2 r_o.
+Fix so far: a series R-C damper from X1 to REF (1.46 kohm, 10 pF) caps the impedance at IIN, and
+Cc went from 3.5 to 5 pF to pay for the pole the damper adds. The ratio came down to 1.71 at tt
+with the first CCII2; with the reworked CCII2 (lower quiescent, slower follower) it is 2.3 to 2.8
+over the corners. The attempts are recorded in doc/attempts. The row stays open: the next step is
+a faster CCII1 loop (a smaller r_i inductance) within the power budget, or a lower CCII2 r_o.
