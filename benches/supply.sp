@@ -6,9 +6,9 @@ volant-conveyor supply: asleep with CLK running, then idle and awake, n = 15, VR
 .param n=15 vr={vdd}
 
 Iin mid iin dc 0
-* asleep to 0.6 us with CLK running and the reference current still forced into IREF, then
+* asleep to 2 us with CLK running and the reference current still forced into IREF, then
 * awake and idle with CLK running after READY
-Vpd pd_src 0 pwl(0 {vdd} 0.6u {vdd} 0.6002u 0)
+Vpd pd_src 0 pwl(0 {vdd} 2u {vdd} 2.0002u 0)
 Vclk clk_src 0 pulse(0 {vdd} 7n 0.1n 0.1n 9.9n 20n)
 Xdut vdd 0 vddo iref iin iout vr g0 g1 g2 g3 pd clk ready volant
 
@@ -22,13 +22,13 @@ option numdgt=7
 alterparam tramp = 0.2u
 reset
 save i(vdd) i(vddo) v(iref) v(vdd) v(ready)
-tran 1n 3.6u 0 3n
-meas tran sleep_vdd avg i(vdd) from=0.4u to=0.6u
-meas tran sleep_vddo avg i(vddo) from=0.4u to=0.6u
-meas tran iref_peak max v(iref) from=0.3u to=0.6u
-meas tran active_vdd avg i(vdd) from=3.2u to=3.6u
-meas tran active_vddo avg i(vddo) from=3.2u to=3.6u
-meas tran ready_high min v(ready) from=3.2u to=3.6u
+tran 1n 5u 0 3n
+meas tran sleep_vdd avg i(vdd) from=1.5u to=2u
+meas tran sleep_vddo avg i(vddo) from=1.5u to=2u
+meas tran iref_peak max v(iref) from=0.3u to=2u
+meas tran active_vdd avg i(vdd) from=4.6u to=5u
+meas tran active_vddo avg i(vddo) from=4.6u to=5u
+meas tran ready_high min v(ready) from=4.6u to=5u
 * a source's current is negative when it delivers
 let sleep_ua = -1e6 * (sleep_vdd + sleep_vddo)
 let iref_margin_mv = 1000 * (vecmax(v(vdd)) - iref_peak)
@@ -37,7 +37,7 @@ echo "sleep_ua = $&sleep_ua"
 echo "iref_margin_mv = $&iref_margin_mv"
 echo "active_mw = $&active_mw"
 * READY must be high over the active window
-let ready_ok = ready_high > vecmax(v(vdd)) / 2
+let ready_ok = ready_high gt (vecmax(v(vdd)) / 2)
 echo "ready_in_window = $&ready_ok"
 .endc
 .end
