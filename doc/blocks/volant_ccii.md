@@ -125,3 +125,6 @@ ideal 0.66 V source, and IB as an ideal 10 uA source (in the wake bench ramping 
   models on these zero-current nodes lost the operating point at 85 C, and rhigh's temperature
   coefficient moved CCII2's zero too far at ss_cold (see the design note on the hot-corner
   operating point). rppd stays for CCII2's VBNC offset and tail bleed, which carry DC.
+- The block figures above come from block benches run while the conveyors were designed, with
+  ideal loads and sources around them; those benches are not kept in the repository. The macro's
+  figures are in the README.
