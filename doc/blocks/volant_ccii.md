@@ -38,7 +38,7 @@ R_D / (2 pi L) ~ 46 MHz in the outer loop, which Cc 5 pF (crossover down to 9-10
 | VBNC | 0.56 V | 0.70 (ss_cold), 0.64 (tt), 0.58 V (ff_hot) | CCII2: NMOS diode at the cascode's peak density + 5 uA x 50 kohm: the Z cascode stays saturated at IOUT = VDD/2 - 0.15 V |
 
 R_large is eight PMOS in series (0.15/10 um in CCII1, 0.5/5 um in CCII2), gates on VSS, one
-N-well on VBN. This is a change from the interface sheet (a cutoff PMOS with its gate at VDD), for
+N-well on VBN. This replaces the cutoff PMOS with its gate at VDD of the first plan, for
 a measured reason: with the gate at VDD the device conducts no channel current, and the 16 fA
 (ss_cold) to 0.8 pA (ff_hot) it passes is gate-overlap tunnelling from VDD, a current and not a
 conductance. The NMOS sinks' gate tunnelling (20 fA each at ss_cold, 2.5 pA at ff_hot) then set the
