@@ -34,8 +34,8 @@ at ss_cold, and on a small deck cut from them. The copies are not kept.
   through 3 us at tt (CLAMP released 1.03 us and READY 2.47 us after PD fell), in 1,150 s of
   CPU. A truncation-error tolerance trtol = 1 (the default is 7) with the 0.1 ns edges also ran
   it through, in 2,050 s, and so did first-order integration (maxord = 1), in 3,480 s. One run
-  of one deck each shows little for a stop that depends on
-  chance; neither has been tried on the whole circuit at the three corners yet.
+  of one deck each shows little for a stop that depends on chance, and none has been tried on
+  the whole circuit at the three corners yet.
 
 Cause: not found. It lies in the transient solution of the kit's standard cells at transistor
 level (PSP through OSDI) around a clock edge, not in the analog design.
