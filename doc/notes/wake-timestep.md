@@ -18,8 +18,7 @@ at ss_cold, and on a small deck cut from them. The copies are not kept.
 - The stop always comes 0.85 to 1.05 ns after a rising CLK edge, at a different edge from run to
   run. The `system` bench stopped at 0.77, 0.99, 1.13, 1.21, 2.11 and 2.61 us after small
   changes of the clock phase, the maximum step, the solver, the bench sources or the saved
-  vectors, and `supply`
-  and `startup` stopped at 2.19 and 3.67 us. So it follows a switching event of the sequencer's
+  vectors, and `supply` and `startup` stopped at 2.19 and 3.67 us. So it follows a switching event of the sequencer's
   kit cells, and which edge trips it is a matter of chance.
 - The node that ngspice names (iref, iin, pd, an inner node of a bench buffer) is only the first
   node in its list that has not converged. The step falls to 4e-21 s with no node converging, so
