@@ -15,12 +15,11 @@ set num_threads=1
 set top = xdut.xanalog
 .endc
 .include $ROOT/benches/qfg_nodes.inc
-* transients of the whole macro want the tighter tolerance
-.options reltol=1e-4
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+* every digit of a double, so that the shortest steps at a clock edge keep their own time
+option numdgt=15
 alterparam tramp = 2u
 reset
 save i(vload) v(pd) v(ready) v(vdd) $qfg_nodes

@@ -1,8 +1,6 @@
 volant-conveyor supply: asleep with CLK running, then idle and awake, n = 15, VR at the top
 .include $ROOT/ip/volant.spice
 .include $ROOT/benches/fixture.spice
-* transients of the whole macro want the tighter tolerance
-.options reltol=1e-4
 .param n=15 vr={vdd}
 
 Iin mid iin dc 0

@@ -16,12 +16,11 @@ set num_threads=1
 set top = xdut.xanalog
 .endc
 .include $ROOT/benches/qfg_nodes.inc
-* transients of the whole macro want the tighter tolerance
-.options reltol=1e-4
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+* every digit of a double, so that the shortest steps at a clock edge keep their own time
+option numdgt=15
 * the supplies ramp up in 0.2 us with PD high, so the run starts from all nodes at 0 V: an
 * operating point of the sleeping macro is not always found at ss_cold
 alterparam tramp = 0.2u

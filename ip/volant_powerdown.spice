@@ -24,7 +24,10 @@ XMcl3p CLAMP_B CLAMP_H VDD VDD sg13_lv_pmos w=2u l=0.3u
 XMpark IIN PD_H VSS VSS sg13_lv_nmos w=1u l=1u
 
 * clock gate ahead of every flop: CLK_GATED = CLK and not PD
-XUclk CLK_GATED PD CLK VDD VSS sg13g2_nor2b_1
+XUclk clk_gate PD CLK VDD VSS sg13g2_nor2b_1
+* the gate alone rises the 23 flop clocks in 1.4 ns (10 to 90%) at the slow, cold corner; the
+* buffer drives the clock net, about 80 fF with its wire, in 0.24 ns
+XUclkbuf CLK_GATED clk_gate VDD VSS sg13g2_buf_4
 
 * estimated wire load
 Cw_pd_n pd_n VSS 2f
@@ -33,5 +36,7 @@ Cw_pd_h PD_H VSS 40f
 Cw_pd_b PD_B VSS 40f
 Cw_clamp_h CLAMP_H VSS 40f
 Cw_clamp_b CLAMP_B VSS 40f
-Cw_clk_gated CLK_GATED VSS 5f
+Cw_clk_gate clk_gate VSS 2f
+* the clock net runs past every flop of the sequencer
+Cw_clk_gated CLK_GATED VSS 20f
 .ends volant_powerdown
