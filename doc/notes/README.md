@@ -21,4 +21,6 @@ macro figures come from the sign-off benches.
 | [bandwidth-ratio](bandwidth-ratio.md) | outer loop (open) |
 | [ccii1-input-resonance](ccii1-input-resonance.md) | CCII1 |
 | [rppd-convergence](rppd-convergence.md) | all (resistor model) |
+| [gated-clock-edge](gated-clock-edge.md) | power-down block, sequencer clock |
 | [wake-timestep](wake-timestep.md) | whole-circuit benches |
+| [ccii2-qfg-cold-wake](ccii2-qfg-cold-wake.md) | CCII2 (open) |

@@ -1,49 +1,63 @@
 # Wake-up transient stopped by the simulator
 
-Seen: with both reworked conveyors (CCII1 with its input damper and Cc of 5 pF, CCII2 with the
-lower quiescent output stage) the `system` bench stopped at tt 1.6 us after PD fell, at the same
-time point every run ("timestep too small, trouble with node iref"), also with ITL4 raised to 100.
-With either conveyor in its first version the same bench ran through. At ss_cold the `system`,
-`startup` and `supply` benches still stop, 0.2 to 0.7 us after PD falls.
-
-Fix so far: the whole-circuit benches limit the time step to 3 ns (it was 4 ns), and the tt and
-ff_hot runs go through (settle 0.87 us, tone error 0.15 dB at tt). This is not a cure. The ss_cold
-runs stay open in the sign-off list.
+Seen: the whole-circuit benches (`system`, `startup`, `supply`) stop at ss_cold with "timestep
+too small". With both reworked conveyors the `system` bench also stopped at tt, until the time
+step was limited to 3 ns. tt and ff_hot run through.
 
 ## What the stop is
 
-These runs were made on copies of the sign-off run folders of `system`, `startup` and `supply`
-at ss_cold, and on a small deck cut from them. The copies are not kept.
+These runs were made on copies of the sign-off run folders of the three benches and on small
+decks cut from them. The copies are not kept.
 
-- The stop always comes 0.85 to 1.05 ns after a rising CLK edge, at a different edge from run to
-  run. The `system` bench stopped at 0.77, 0.99, 1.13, 1.21, 2.11 and 2.61 us after small
-  changes of the clock phase, the maximum step, the solver, the bench sources or the saved
-  vectors, and `supply` and `startup` stopped at 2.19 and 3.67 us. So it follows a switching event of the sequencer's
-  kit cells, and which edge trips it is a matter of chance.
-- The node that ngspice names (iref, iin, pd, an inner node of a bench buffer) is only the first
-  node in its list that has not converged. The step falls to 4e-21 s with no node converging, so
-  the whole Newton solution fails, not one branch of the circuit.
-- A deck with the sequencer's netlist alone (its clock gate, the PD and CLK bench buffers, G tied
-  high, CLAMP loaded with 50 fF, no analog block) stops the same way at tt, 0.17 us after PD
-  falls. The analog blocks are therefore not the cause.
-- These did not remove the stop in that deck or in the whole circuit: ITL4 = 100 (the same time
-  point), the KLU solver, trapezoidal integration, the default reltol, abstol = 10 pA with
-  vntol = 10 uV (`startup` stopped at the same time point), a 0.5 ns maximum step, the tie cell
-  replaced by a wire, and bench sources that rise with the supplies.
-- Clock edges of 0.5 ns at the bench source, in place of 0.1 ns, ran the sequencer-only deck
-  through 3 us at tt (CLAMP released 1.03 us and READY 2.47 us after PD fell), in 1,150 s of
-  CPU. A truncation-error tolerance trtol = 1 (the default is 7) with the 0.1 ns edges also ran
-  it through, in 2,050 s, and so did first-order integration (maxord = 1), in 3,480 s. One run
-  of one deck each shows little for a stop that depends on chance, and none has been tried on
-  the whole circuit at the three corners yet.
+- The stop comes where the sequencer's flops switch. With the clock gate driving the flops
+  alone, it came 0.85 to 1.05 ns after a rising CLK edge, in the middle of the gated clock's
+  1.4 ns rise (see the note on the gated clock edge). With the clock buffer it comes at the
+  rising CLK edge itself. Which edge trips it is a matter of chance: the `system` bench stopped
+  at 0.77, 0.99, 1.01, 1.13, 1.21, 1.81, 2.11 and 2.61 us after small changes of the clock
+  phase, the clock's source edges, the maximum step, the solver, wire loads, the bench sources
+  or the saved vectors.
+- One deck stops at the same time point every run (0.768071 us, twice, once with every vector
+  saved). A copy of the kit's model cards with the PSP model's induced gate noise switched off
+  (swign = 0) stopped at the same time point too, so that model's noise node plays no part.
+- The node that ngspice names (iref, iin, pd, even the inner node of the bench buffer that holds
+  G0 static) is only the first node in its list that has not converged. The step falls to
+  3.75e-21 s with no node converging, so the whole Newton solution fails, not one branch.
+- A deck with the sequencer's netlist alone (its clock gate, the PD and CLK bench buffers, G
+  tied high, CLAMP loaded with 50 fF) stopped the same way at tt in one version and ran through
+  in another, so the analog blocks are not needed for it.
 
-Cause: not found. It lies in the transient solution of the kit's standard cells at transistor
-level (PSP through OSDI) around a clock edge, not in the analog design.
+Likely mechanism, from reading ngspice's source (a public copy, not this build's): a device
+compiled through OSDI is evaluated at the last Newton iterate, and it does not take the
+predicted start that the built-in devices use after a rejected time point. After a Newton
+failure the transient loop cuts the step by 8 and retries without restoring the node voltages.
+So one Newton solve that diverges at a switching edge would leave every retry starting from the
+diverged voltages, however small the step. That fits the stop at an arbitrary node and ITL4 =
+100 failing at the same time point. It was read, not tried on a changed simulator.
 
-## The operating point at 0 V
+## What was changed
 
-The benches that ramp the supplies start from an operating point with every supply at 0 V, but
-IREF's source, VR, the gain code and PD were at their full level from t = 0. That point failed
-gmin and source stepping and fell back to a transient operating point, about 100 s of every such
-run. With every bench source rising with the supplies the point is found at once. This change
-was run at ss_cold only, where the three benches still stop, so it is not in the benches yet.
+- The gated clock has a buffer (the note on the gated clock edge). It cures a real fault, and
+  it moved the stops, but they remain at ss_cold.
+- The three benches run at the default reltol (1e-3) in place of 1e-4. At tt `system` gave the
+  same figures to three or four digits (settling 0.8722 us both, tone error 0.1543 dB both, worst
+  quasi-floating gate at READY 4.78 mV against 4.77 mV), and `startup` and ff_hot `system` did too.
+  It ran in 7 minutes in place of 16 with seven runs sharing the machine.
+- wrdata writes 15 digits: at 7, two time points a fraction of a picosecond apart at a clock edge
+  printed as one time, and the measurement rightly rejected the file.
+
+At ss_cold, copies of the sign-off run folders with the clock buffer gave: at reltol = 1e-4,
+`system` ran through (in 49 minutes), `startup` stopped at 3.807 us and `supply` at 3.447 us; at
+the default reltol, `startup` stopped at 3.667 us and `supply` at 4.207 us. The sign-off run
+names what the committed benches give.
+
+## What did not remove the stop
+
+ITL4 = 100 (the same time point), the KLU solver, trapezoidal integration, abstol = 10 pA with
+vntol = 10 uV, a 0.5 ns maximum step, the tie cell replaced by a wire, bench sources that rise
+with the supplies, 2 fF on every net of the sequencer (stopped at 1.81 us), 0.5 ns edges at the
+CLK bench source (1.01 us on the whole circuit) and swign = 0. In the sequencer-only deck trtol
+= 1 and maxord = 1 each ran through once; on the whole circuit at ss_cold, trtol = 1 had not
+reached the end after 64 minutes and was stopped.
+
+Cause: not confirmed. The fix that the mechanism points to lies in the simulator (start a
+retried time point from the last accepted solution), not in the design.
