@@ -4,8 +4,7 @@ Design review
 The plan was reviewed twice before circuits were drawn, each time by reading the specification
 and the plan and working failing cases through by hand. The tables keep every case that held for
 the plan, the fix taken, and the bench that shows it closed. The figures give the state in
-the local ``.ci/run`` of 2026-12-23 (the supply figures from the ``supply`` bench rerun after its
-window change), on the schematic; each names its corner.
+the local ``.ci/run`` of 2026-12-24 on commit 77f72e8, on the schematic; each names its corner.
 
 First review
 ------------
@@ -25,13 +24,14 @@ First review
      - critical
      - Mixer DC is drawn out of IIN, so X2 and Z2 source it through the driven PMOS; REF's buffer
        sinks R1's DC through a driven NMOS. The port table limits the DC.
-     - ``system`` (10 uA drawn): active point -161 uA and settle_us 0.87 (tt), 0.69 (ff_hot), no value
-       at ss_cold (stopped transient); ``thd`` thd_dc_db -43.9 dB worst, met.
+     - ``system`` (10 uA drawn): active point -161 uA and settle_us 0.87 (tt), 1.06 (ss_cold),
+       0.69 (ff_hot); ``thd`` thd_dc_db -43.9 dB worst, met.
    * - DR2
      - The sequencer's clock switches in sleep: 3.5 to 4.3 uA at ff_hot.
      - major
-     - CLK passes a kit gate forced by PD ahead of every flop; the flops are held in reset.
-     - ``supply`` sleep_ua at ff_hot: 1.19 uA, met.
+     - CLK passes a kit gate forced by PD, then a clock buffer, ahead of every flop; the flops
+       are held in reset.
+     - ``supply`` sleep_ua at ff_hot: 1.22 uA, met.
    * - DR3
      - Bandwidth under 10 MHz at ss_cold from a threshold-set unit overdrive.
      - major
@@ -102,7 +102,7 @@ Second review
      - ``system`` and ``startup`` print the worst distance of every quasi-floating gate from its
        bias between READY and the end of the active run; the ``system`` tone is 300 uA peak.
      - qfg_ready_error_mv, held to 10 mV by the project's own rows: 4.8 (tt) and 5.3 mV (ff_hot),
-       no value at ss_cold.
+       met; 65 mV (``system``) and 70 mV (``startup``) at ss_cold, missed, from CCII2's gate.
    * - SR4
      - Mixer DC and the full tone together exceed REF's sink and the output window.
      - major
@@ -114,11 +114,11 @@ Second review
      - major
      - The ``system`` measurement gives no settle_us, and fails, when READY is missing or rises
        before the output is within 3 uA.
-     - ``system`` settle_us and ready_us: met at tt and ff_hot.
+     - ``system`` settle_us and ready_us: met at every corner.
    * - SR6
      - Opening the reference in sleep leaves IREF's 10 uA no path; through a PMOS junction it
        flows into VDD and hides real leakage.
      - major
      - In sleep an NMOS shunts IREF to VSS. ``supply`` prints the margin of IREF below VDD, held
        to zero or more by the project's own row; a negative sleep current fails the row.
-     - ``supply`` iref_margin_mv: 1197 (tt) and 1257 mV (ff_hot), met; no value at ss_cold.
+     - ``supply`` iref_margin_mv: 1197 (tt), 1137 (ss_cold) and 1257 mV (ff_hot), met.

@@ -1,8 +1,8 @@
 # Wake-up transient stopped by the simulator
 
-Seen: the whole-circuit benches (`system`, `startup`, `supply`) stop at ss_cold with "timestep
+Seen: the whole-circuit benches (`system`, `startup`, `supply`) stopped at ss_cold with "timestep
 too small". With both reworked conveyors the `system` bench also stopped at tt, until the time
-step was limited to 3 ns. tt and ff_hot run through.
+step was limited to 3 ns. tt and ff_hot ran through.
 
 ## What the stop is
 
@@ -47,8 +47,19 @@ diverged voltages, however small the step. That fits the stop at an arbitrary no
 
 At ss_cold, copies of the sign-off run folders with the clock buffer gave: at reltol = 1e-4,
 `system` ran through (in 49 minutes), `startup` stopped at 3.807 us and `supply` at 3.447 us; at
-the default reltol, `startup` stopped at 3.667 us and `supply` at 4.207 us. The sign-off run
-names what the committed benches give.
+the default reltol, `system` ran through and `startup` stopped at 3.667 us and `supply` at
+4.207 us. The local `.ci/run` of commit ef8ab49 gave the same: `system` through, `startup`
+stopped at 3.627 us and `supply` at 3.047 us.
+
+Fix: a source with no signal in each of the three benches puts breakpoints into the first
+1.6 ns after every rising CLK edge (the runs show them at 0.2, 0.4, 1.2 and 1.6 ns). After a
+breakpoint ngspice takes at most a tenth of the gap to the next one, so the flops switch in
+shorter steps: in `system` at ss_cold the longest step in that window fell from 0.20 ns to
+0.14 ns, and steps stay under 0.08 ns up to 1.2 ns (before the clock buffer a 0.56 ns step
+landed in the gated edge). With it the three benches ran through at ss_cold, on copies of the
+sign-off run folders (25 to 27 minutes each, with up to eleven runs sharing the machine) and in
+the local `.ci/run` of commit 77f72e8. It costs about a fifth more time points. These are few
+runs for a stop that depends on chance, so the mechanism is not shown to be cured.
 
 ## What did not remove the stop
 
@@ -59,5 +70,7 @@ CLK bench source (1.01 us on the whole circuit) and swign = 0. In the sequencer-
 = 1 and maxord = 1 each ran through once; on the whole circuit at ss_cold, trtol = 1 had not
 reached the end after 64 minutes and was stopped.
 
-Cause: not confirmed. The fix that the mechanism points to lies in the simulator (start a
-retried time point from the last accepted solution), not in the design.
+Cause: not confirmed. The cure that the mechanism points to lies in the simulator (start a
+retried time point from the last accepted solution). The breakpoints only keep the first Newton
+solve at each flop edge short enough to converge; a bench with a new clock or new logic needs
+the same care.
