@@ -1,6 +1,8 @@
 # volant-conveyor: build from source, test and sign off
 
-PDK_ROOT ?= /opt/pdk
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set: point it at the folder that holds ihp-sg13g2)
+endif
 export PDK := ihp-sg13g2
 export TMPDIR := /tmp
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
