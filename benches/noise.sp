@@ -8,7 +8,8 @@ Vpd pd_src 0 0
 Vclk clk_src 0 0
 Vclamp clamp_src 0 0
 Xbclamp clamp_seq clamp_src vbench 0 sg13g2_buf_1
-Xdut vdd 0 vddo iref iin iout vr g0 g1 g2 g3 pd clk clamp_seq clk_gated volant_analog
+Xdut vdd 0 vddo iref iin iout vr g0 g1 g2 g3 pd clk clamp_seq clk_gated
++ iin z1 ref ref x2 x2 x2 volant_analog
 
 .control
 set num_threads=1

@@ -82,27 +82,33 @@ def thd(folder):
 LOOPS = {1: "pm_outer_deg", 2: "pm_ccii1_deg", 3: "pm_ccii2_deg", 4: "pm_reference_deg"}
 
 
+def loop_margin(folder, probe, code, case=""):
+    runs = []
+    for mode in (0, 1):
+        path = folder / f"loop_{probe}_{code}{case}_{mode}.txt"
+        data = read(path)
+        columns = list(data.values())
+        if len(columns) != 4:
+            raise MeasureError(f"{path}: expected frequency, two voltages and a current")
+        runs.append(columns)
+    frequency = runs[0][0]
+    if not np.array_equal(frequency, runs[1][0]):
+        raise MeasureError(f"{folder}: loop {probe}, n = {code}{case}: the two runs differ in frequency")
+    # the probe source's current flows from the sensing to the driving side
+    loop_gain = response.return_ratio(runs[0][1], runs[0][2], -runs[1][3])
+    margin = response.phase_margin(frequency, loop_gain)
+    print(f"# loop {probe} ({LOOPS[probe]}), n = {code}{case}: {margin:.2f}")
+    return margin
+
+
 def loop(folder):
+    # the rows of the specification: VR at the top
     for probe, name in LOOPS.items():
-        margins = []
-        for code in (0, 15):
-            runs = []
-            for mode in (0, 1):
-                path = folder / f"loop_{probe}_{code}_{mode}.txt"
-                data = read(path)
-                columns = list(data.values())
-                if len(columns) != 4:
-                    raise MeasureError(f"{path}: expected frequency, two voltages and a current")
-                runs.append(columns)
-            frequency = runs[0][0]
-            if not np.array_equal(frequency, runs[1][0]):
-                raise MeasureError(f"loop {probe} at n = {code}: the two runs differ in frequency")
-            # the probe source's current flows from the sensing to the driving side
-            loop_gain = response.return_ratio(runs[0][1], runs[0][2], -runs[1][3])
-            margin = response.phase_margin(frequency, loop_gain)
-            print(f"# {name} at n = {code}: {margin:.2f}")
-            margins.append(margin)
-        emit(name, min(margins))
+        emit(name, min(loop_margin(folder, probe, code) for code in (0, 15)))
+    # every loop with VR at the low end, and CCII2's follower with CLAMP high (wake-up interval)
+    emit("pm_vr_low_deg", min(loop_margin(folder, probe, code, "_low")
+                              for probe in LOOPS for code in (0, 15)))
+    emit("pm_ccii2_clamp_deg", min(loop_margin(folder, 3, code, "_clamp") for code in (0, 15)))
 
 
 # quasi-floating gates and their bias levels, by the ends of their hierarchical names
