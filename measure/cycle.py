@@ -1,0 +1,97 @@
+"""Figures of the cycle bench: gain steps and a sleep while awake, n = 0 and 15, 10 uA drawn.
+
+Run after the deck as `python3 -m measure.cycle`. Every settling time is taken against the level
+of another period at the same gain, so no record is its own reference.
+"""
+import sys
+
+import numpy as np
+
+from . import timing
+from .post import emit, output_current, qfg_columns, run_folder
+from .wrdata import MeasureError, read, vector
+
+# event times of benches/cycle.sp
+WAKE = 0.5e-6
+STEP_UP = 4.0e-6
+SLEEP = 7.5e-6
+REWAKE = 9.0e-6
+STEP_DOWN = 12.5e-6
+END = 16.0e-6
+
+# the output's level over the last half microsecond before the next event
+LEVEL_WINDOW = 0.5e-6
+BAND = 3e-6
+
+
+def level(time, current, stop):
+    return timing.mean_over(time, current, stop - LEVEL_WINDOW, stop)
+
+
+def settle(time, current, start, stop, reference):
+    # the period ends 10 ns before the next event, ahead of any response to it
+    window = (time >= start) & (time <= stop - 10e-9)
+    return timing.settle_time(time[window], current[window], reference, BAND, start)
+
+
+def figures(data, path="cycle.txt"):
+    """{name: value} of the record; a missing edge or an unsettled output raises MeasureError."""
+    time = data["time"]
+    current = output_current(data, path)
+    supply = float(np.max(vector(data, "v(vdd)", path)))
+    ready = vector(data, "v(ready)", path)
+
+    gain_0_first = level(time, current, STEP_UP)
+    gain_15_first = level(time, current, SLEEP)
+    gain_15_second = level(time, current, STEP_DOWN)
+    gain_0_second = level(time, current, END)
+    if abs(gain_15_first) < 5 * abs(gain_0_first):
+        raise MeasureError(f"{path}: the output at n = 15 ({gain_15_first * 1e6:.1f} uA) is not "
+                           f"the gain step above n = 0 ({gain_0_first * 1e6:.1f} uA)")
+
+    # (event, end of its period, reference from another period at the same gain)
+    periods = {
+        "wake": (WAKE, STEP_UP, gain_0_second),
+        "step_up": (STEP_UP, SLEEP, gain_15_second),
+        "rewake": (REWAKE, STEP_DOWN, gain_15_first),
+        "step_down": (STEP_DOWN, END, gain_0_first),
+    }
+    result = {}
+    worst_gate = 0.0
+    gates = qfg_columns(data, path)
+    for name, (start, stop, reference) in periods.items():
+        settled = settle(time, current, start, stop, reference)
+        rise = timing.first_rise(time, ready, supply / 2, start)
+        if rise is None or start + rise > stop:
+            raise MeasureError(f"{path}: READY does not rise after {name}")
+        if rise < settled:
+            raise MeasureError(f"{path}: READY rises {rise * 1e6:.3f} us after {name}, before "
+                               f"the output settles at {settled * 1e6:.3f} us")
+        result[f"{name}_settle_us"] = settled * 1e6
+        late = (time >= start + rise) & (time <= stop)
+        for _, gate, bias in gates:
+            worst_gate = max(worst_gate, float(np.max(np.abs(gate[late] - bias[late]))))
+
+    return {
+        "step_settle_us": max(result["step_up_settle_us"], result["step_down_settle_us"]),
+        "rewake_settle_us": result["rewake_settle_us"],
+        "wake_n0_settle_us": result["wake_settle_us"],
+        "rewake_shift_ua": abs(gain_15_second - gain_15_first) * 1e6,
+        "gain_0_shift_ua": abs(gain_0_second - gain_0_first) * 1e6,
+        "qfg_ready_error_mv": worst_gate * 1e3,
+    }
+
+
+def main():
+    try:
+        path = run_folder() / "cycle.txt"
+        for name, value in figures(read(path), path).items():
+            emit(name, value)
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
