@@ -3,7 +3,7 @@ volant-conveyor thd: 1 MHz tone at n = 15, 300 uA output peak, without and with 
 .include $ROOT/benches/fixture.spice
 * transients of the whole macro want the tighter tolerance
 .options reltol=1e-4
-* 300 uA at the output is 18.75 uA at the input at n = 15
+* the amplitude is scaled from a first short run so that the output peak is 300 uA
 .param n=15 vr={vdd} idc=0 amp=18.75u
 
 Iin mid iin sin({idc} {amp} 1meg 1u)
@@ -19,13 +19,35 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
+* the 2 ns step resolves the 15th harmonic with 33 points a period
 save i(vload) i(vddo)
+tran 1n 3u 0 2n
+* the fundamental over the tone's second period scales the amplitude to a 300 uA output peak
+linearize i(vload)
+let ci = i(vload) * cos(2 * pi * 1e6 * time)
+let si = i(vload) * sin(2 * pi * 1e6 * time)
+meas tran ci_avg avg ci from=2u to=3u
+meas tran si_avg avg si from=2u to=3u
+let amp_300 = 18.75e-6 * 150e-6 / sqrt(ci_avg^2 + si_avg^2)
+alterparam amp = $&amp_300
+reset
 tran 1n 7u 0 2n
 meas tran iq_vddo avg i(vddo) from=0.8u to=1u
 let iq_out_ua = -1e6 * iq_vddo
 echo "iq_out_ua = $&iq_out_ua"
 wrdata thd.txt i(vload)
 alterparam idc = -10u
+alterparam amp = 18.75u
+reset
+save i(vload)
+tran 1n 3u 0 2n
+linearize i(vload)
+let ci = i(vload) * cos(2 * pi * 1e6 * time)
+let si = i(vload) * sin(2 * pi * 1e6 * time)
+meas tran ci_avg avg ci from=2u to=3u
+meas tran si_avg avg si from=2u to=3u
+let amp_300 = 18.75e-6 * 150e-6 / sqrt(ci_avg^2 + si_avg^2)
+alterparam amp = $&amp_300
 reset
 tran 1n 7u 0 2n
 wrdata thd_dc.txt i(vload)

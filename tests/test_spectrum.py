@@ -7,17 +7,18 @@ from measure.wrdata import MeasureError
 F0 = 1e6
 
 
-def tone(hd2_db, hd3_db=-80.0, amplitude=300e-6, offset=20e-6, periods=6, seed=1):
+def tone(hd2_db, hd3_db=-80.0, amplitude=300e-6, offset=20e-6, periods=6, seed=1, points=4000,
+         more=None):
     # uneven steps, as ngspice writes them
     rng = np.random.default_rng(seed)
-    steps = rng.uniform(0.5, 1.5, 4000)
+    steps = rng.uniform(0.5, 1.5, points)
     time = np.cumsum(steps)
     time = (time - time[0]) / (time[-1] - time[0]) * periods / F0
-    a2 = amplitude * 10 ** (hd2_db / 20)
-    a3 = amplitude * 10 ** (hd3_db / 20)
     w = 2 * np.pi * F0
-    signal = (offset + amplitude * np.sin(w * time) + a2 * np.sin(2 * w * time + 0.3)
-              + a3 * np.sin(3 * w * time - 1.1))
+    levels = {2: hd2_db, 3: hd3_db} | (more or {})
+    signal = offset + amplitude * np.sin(w * time)
+    for order, level in levels.items():
+        signal = signal + amplitude * 10 ** (level / 20) * np.sin(order * w * time + 0.3 * order)
     return time, signal
 
 
@@ -59,3 +60,36 @@ def test_garbled_waveform_fails(damage):
         time, signal = time[:500], signal[:500]
     with pytest.raises(MeasureError):
         distortion(time, signal, F0, periods=4)
+
+
+def test_seventh_harmonic_counts():
+    # a routine that stops at the fifth harmonic reads about -80 dB here
+    result = distortion(*tone(-90.0, -90.0, more={7: -42.0}), F0, periods=4)
+    assert result["thd_db"] == pytest.approx(-42.0, abs=0.1)
+
+
+def test_fifteenth_harmonic_counts_and_sixteenth_does_not():
+    result = distortion(*tone(-90.0, -90.0, more={15: -45.0}), F0, periods=4)
+    assert result["thd_db"] == pytest.approx(-45.0, abs=0.2)
+    result = distortion(*tone(-90.0, -90.0, more={16: -45.0}), F0, periods=4)
+    assert result["thd_db"] < -80.0
+
+
+def test_coarse_steps_fail():
+    # 600 points over six periods: 10 ns steps cannot resolve 15 MHz
+    with pytest.raises(MeasureError):
+        distortion(*tone(-45.0, points=600), F0, periods=4)
+
+
+def test_drifting_record_fails():
+    time, signal = tone(-45.0)
+    # the quiescent level creeps by 3 uA over the record, 1% of the fundamental
+    signal = signal + 3e-6 * time / time[-1]
+    with pytest.raises(MeasureError):
+        distortion(time, signal, F0, periods=4)
+
+
+@pytest.mark.parametrize("periods", [3.5, 1])
+def test_window_of_whole_periods_only(periods):
+    with pytest.raises(MeasureError):
+        distortion(*tone(-45.0), F0, periods=periods)

@@ -1,0 +1,20 @@
+# THD counted to the fifth harmonic
+
+Seen: the THD bench reported -41.1 dB at tt and -38.8 dB at ss_cold, from harmonics 2 to 5.
+The same records give -39.3 and -36.5 dB with every harmonic to the fifteenth, since the
+crossover distortion of CCII2's class AB output is a narrow kink whose odd harmonics fall off
+slowly (HD7 -45.5 dB, HD9 -47.2 dB, HD11 -50.3 dB at tt). The output peak also was not the
+specification's: 296 uA at tt and 294 uA at ff_hot, because the input tone was fixed at
+18.75 uA whatever the gain at 1 MHz.
+
+Fix: the spectrum routine counts harmonics 2 to 15. It needs a whole number of periods, at
+least eight of the record's own steps per period of the fifteenth harmonic (the deck's 2 ns
+step gives 33), and a record that repeats itself over the window to 0.2 % of the fundamental.
+The THD deck runs 3 us of the tone first, takes the fundamental over its second period and
+scales the amplitude so that the output peak is 300 uA, then makes the records. The post
+script gives no THD when the fundamental is more than 2 % from 300 uA.
+
+| Corner | THD, to the 5th, 18.75 uA in | THD, to the 15th, 300 uA out | With 10 uA of mixer DC, before and after |
+|---|---|---|---|
+| tt | -41.06 dB (296.2 uA) | -39.20 dB (299.7 uA) | -44.06, -43.61 dB |
+| ss_cold | -38.84 dB (297.8 uA) | -36.53 dB (299.7 uA) | -43.85, -43.53 dB |
