@@ -43,26 +43,26 @@ module volant_sequencer_tb;
     end
   end
 
+  // wait up to 4 us for CLAMP (or READY) to take a value
+  task automatic wait_for(input bit on_ready, input logic value);
+    int timeout = 0;
+    while ((on_ready ? ready : clamp) !== value && timeout < 4000) begin
+      #1;
+      timeout++;
+    end
+  endtask
+
   // wake from sleep and time the two edges against the counts
   task automatic wake_and_time(input real phase_ns, input string label);
     realtime t_fall, t_clamp, t_ready;
-    int timeout;
     #(phase_ns);
     pd = 1'b0;
     t_fall = $realtime;
-    timeout = 0;
-    while (clamp !== 1'b0 && timeout < 4000) begin
-      #1;
-      timeout++;
-    end
+    wait_for(1'b0, 1'b0);
     t_clamp = $realtime;
     check(clamp === 1'b0, {label, ": CLAMP released"});
     check(ready === 1'b0, {label, ": READY low while the clamp is released"});
-    timeout = 0;
-    while (ready !== 1'b1 && timeout < 4000) begin
-      #1;
-      timeout++;
-    end
+    wait_for(1'b1, 1'b1);
     t_ready = $realtime;
     check(ready === 1'b1, {label, ": READY rises"});
     $display("%s: clamp released %.1f ns, ready %.1f ns after PD fell", label, t_clamp - t_fall,
@@ -109,13 +109,8 @@ module volant_sequencer_tb;
     check(clamp === 1'b1 && ready === 1'b0, "gain change clears READY and clamps");
     begin : regain
       realtime t_change;
-      int timeout;
       t_change = $realtime;
-      timeout = 0;
-      while (ready !== 1'b1 && timeout < 4000) begin
-        #1;
-        timeout++;
-      end
+      wait_for(1'b1, 1'b1);
       check(ready === 1'b1, "READY again after the gain change");
       check($realtime - t_change >= (CLAMP_CYCLES + READY_CYCLES - 8) * PERIOD,
             "gain change waits a whole sequence");
