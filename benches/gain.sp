@@ -13,6 +13,10 @@ Xdut vdd 0 vddo iref iin iout vr g0 g1 g2 g3 pd clk clamp_seq clk_gated volant_a
 
 .control
 set num_threads=1
+set top = xdut
+.endc
+.include $ROOT/benches/qfg_nodes.inc
+.control
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
@@ -23,8 +27,15 @@ while top >= 0
     alterparam n = $&code
     alterparam top = $&top
     reset
+    * every operating point is checked by the post script: the gates and the follower
     op
-    ac dec 20 10k 500meg
+    print $qfg_nodes v(xdut.z1) v(xdut.xcore.x2) > gain_op_{$&top}_{$&code}.txt
+    if top = 1
+      ac dec 20 10k 500meg
+    else
+      * the low end of VR gives the gain error alone, at 100 kHz
+      ac dec 20 30k 300k
+    end
     wrdata gain_{$&top}_{$&code}.txt i(vload)
     let code = code + 1
   end

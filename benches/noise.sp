@@ -12,10 +12,16 @@ Xdut vdd 0 vddo iref iin iout vr g0 g1 g2 g3 pd clk clamp_seq clk_gated volant_a
 
 .control
 set num_threads=1
+set top = xdut
+.endc
+.include $ROOT/benches/qfg_nodes.inc
+.control
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
+* the gates and the follower at the operating point, checked by the post script
 op
+print $qfg_nodes v(xdut.z1) v(xdut.xcore.x2) > noise_op.txt
 noise v(load, mid) Iin dec 20 10k 100meg
 setplot noise1
 wrdata noise.txt onoise_spectrum

@@ -6,6 +6,7 @@ missing or garbled, or a figure that cannot be taken, ends the run with a non-ze
 import math
 import os
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -17,6 +18,21 @@ TONE_HZ = 1e6
 GAIN_AT_HZ = 1e5
 # input tone of the system bench: 300 uA at the output at n = 15
 SYSTEM_TONE_A = 18.75e-6
+# output peak of the THD runs, and how far the fundamental may be from it
+THD_PEAK_A = 300e-6
+THD_PEAK_TOLERANCE = 0.02
+# a quasi-floating gate further than this from its bias level voids an operating point
+QFG_OP_LIMIT_V = 5e-3
+# CCII2 follows Z1 with a few mV of offset; a larger gap means the outer loop has railed
+FOLLOWER_LIMIT_V = 50e-3
+# the output at the end of an active run against the awake macro's own DC point
+ACTIVE_AGREEMENT_A = 1e-6
+SETTLE_BAND_A = 3e-6
+# ends of the active runs, where the tone starts in the system bench (the decks' own times)
+SYSTEM_ACTIVE_END = 6e-6
+STARTUP_ACTIVE_END = 8.5e-6
+# the one list of quasi-floating gates and their bias levels, which the decks include
+QFG_LIST = pathlib.Path(__file__).resolve().parent.parent / "benches" / "qfg_nodes.inc"
 
 
 def run_folder():
@@ -37,7 +53,72 @@ def output_current(vectors, path):
     return vector(vectors, "i(vload)", path)
 
 
+def qfg_pairs(path=QFG_LIST):
+    """(gate, bias) names below the macro's analog part, in the order of the benches' list."""
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    lines = [line for line in text.splitlines() if line.strip().startswith("set qfg_nodes")]
+    if len(lines) != 1:
+        raise MeasureError(f"{path}: no single qfg_nodes list")
+    names = re.findall(r"v\(\{\$top\}\.([\w.]+)\)", lines[0])
+    if not names or len(names) % 2:
+        raise MeasureError(f"{path}: the list does not hold gate and bias pairs")
+    return list(zip(names[0::2], names[1::2]))
+
+
+def read_printed(path):
+    """{name: value} from ngspice's print of scalar vectors, one `name = value` a line."""
+    try:
+        lines = [line for line in path.read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if not lines:
+        raise MeasureError(f"{path}: empty")
+    values = {}
+    for number, line in enumerate(lines, start=1):
+        match = re.fullmatch(r"\s*(\S+)\s*=\s*(\S+)\s*", line)
+        if not match:
+            raise MeasureError(f"{path}:{number}: not a printed value")
+        try:
+            value = float(match.group(2))
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: not a number") from error
+        if not math.isfinite(value):
+            raise MeasureError(f"{path}:{number}: value not finite")
+        values[match.group(1).lower()] = value
+    return values
+
+
+def node(values, suffix, path):
+    """The one vector whose hierarchical name ends in suffix."""
+    names = [name for name in values if name.endswith(f".{suffix})")]
+    if len(names) != 1:
+        raise MeasureError(f"{path}: node {suffix} found {len(names)} times")
+    return values[names[0]]
+
+
+def operating_point(path):
+    """Worst distance of a quasi-floating gate from its bias at an operating point, in V.
+
+    Fails where a gate is off by more than QFG_OP_LIMIT_V or where CCII2 does not follow Z1,
+    since every small-signal figure taken there would be wrong.
+    """
+    values = read_printed(path)
+    errors = [(abs(node(values, gate, path) - node(values, bias, path)), gate)
+              for gate, bias in qfg_pairs()]
+    worst, gate = max(errors)
+    if worst > QFG_OP_LIMIT_V:
+        raise MeasureError(f"{path}: {gate} is {worst * 1e3:.3g} mV from its bias level")
+    gap = node(values, "z1", path) - node(values, "x2", path)
+    if abs(gap) > FOLLOWER_LIMIT_V:
+        raise MeasureError(f"{path}: Z1 is {gap * 1e3:.3g} mV from X2; CCII2 does not follow")
+    return worst
+
+
 def ac(folder):
+    emit("qfg_op_error_mv", operating_point(folder / "ac_op.txt") * 1e3)
     path = folder / "ac.txt"
     data = read(path)
     frequency = data["frequency"]
@@ -49,8 +130,11 @@ def ac(folder):
 def gain(folder):
     errors = []
     bandwidths = []
+    qfg_worst = 0.0
     for end in ("top", "low"):
         for code in range(16):
+            qfg_worst = max(qfg_worst, operating_point(
+                folder / f"gain_op_{1 if end == 'top' else 0}_{code}.txt"))
             path = folder / f"gain_{1 if end == 'top' else 0}_{code}.txt"
             data = read(path)
             frequency = data["frequency"]
@@ -66,6 +150,7 @@ def gain(folder):
     emit("bw_ratio", max(bandwidths) / min(bandwidths))
     emit("bw_min_mhz", min(bandwidths) / 1e6)
     emit("bw_max_mhz", max(bandwidths) / 1e6)
+    print(f"# worst quasi-floating gate at the 32 operating points {qfg_worst * 1e3:.3g} mV")
 
 
 def thd(folder):
@@ -74,9 +159,14 @@ def thd(folder):
         data = read(path)
         current = output_current(data, path)
         result = spectrum.distortion(data["time"], current, TONE_HZ, periods=4)
+        peak = result["fundamental"]
+        emit(label.replace("thd_", "peak_").replace("_db", "_ua"), peak * 1e6)
+        # THD is only the specification's at the specification's output peak
+        if abs(peak / THD_PEAK_A - 1) > THD_PEAK_TOLERANCE:
+            raise MeasureError(f"{path}: the fundamental is {peak * 1e6:.4g} uA, not within "
+                               f"{THD_PEAK_TOLERANCE:.0%} of {THD_PEAK_A * 1e6:.0f} uA")
         emit(label, result["thd_db"])
         emit(label.replace("thd", "hd2"), result["hd2_db"])
-        emit(label.replace("thd_", "peak_").replace("_db", "_ua"), result["fundamental"] * 1e6)
 
 
 LOOPS = {1: "pm_outer_deg", 2: "pm_ccii1_deg", 3: "pm_ccii2_deg", 4: "pm_reference_deg"}
@@ -105,22 +195,9 @@ def loop(folder):
         emit(name, min(margins))
 
 
-# quasi-floating gates and their bias levels, by the ends of their hierarchical names
-QFG_PAIRS = (("xbias.gp", "xbias.vbpq"), ("xccii1.qfg", "ib1"), ("xccii2.qfg", "ib2"),
-             ("xnet.cg", "xnet.vg"))
-
-
 def qfg_columns(vectors, path):
-    pairs = []
-    for gate, bias in QFG_PAIRS:
-        found = []
-        for suffix in (gate, bias):
-            names = [name for name in vectors if name.endswith(f".{suffix})")]
-            if len(names) != 1:
-                raise MeasureError(f"{path}: quasi-floating gate node {suffix} found {len(names)} times")
-            found.append(vectors[names[0]])
-        pairs.append((gate, found[0], found[1]))
-    return pairs
+    return [(gate, node(vectors, gate, path), node(vectors, bias, path))
+            for gate, bias in qfg_pairs()]
 
 
 def falling_edge(time, signal, threshold):
@@ -131,7 +208,8 @@ def falling_edge(time, signal, threshold):
 
 
 def wake(folder, name, active_end, tone_start=None):
-    """Wake-up figures: settling against the active point, READY, and the gates at READY."""
+    """Wake-up figures: settling against the awake macro's own DC point, READY, and the gates
+    at READY."""
     path = folder / name
     data = read(path)
     time = data["time"]
@@ -140,13 +218,22 @@ def wake(folder, name, active_end, tone_start=None):
     pd_fall = falling_edge(time, vector(data, "v(pd)", path), supply / 2)
     ready = timing.first_rise(time, vector(data, "v(ready)", path), supply / 2, pd_fall)
 
-    # the active operating point: the last microsecond of the active run
-    reference = timing.mean_over(time, current, active_end - 1e-6, active_end)
-    emit("active_ua", reference * 1e6)
+    # the active operating point comes from a run of its own, so that a drift of the record
+    # cannot drag it along; the record's last half microsecond must agree with it
+    op_path = folder / name.replace(".txt", "_op.txt")
+    reference = read_printed(op_path).get("i(vload)")
+    if reference is None:
+        raise MeasureError(f"{op_path}: no i(vload)")
+    emit("active_dc_ua", reference * 1e6)
+    last = timing.mean_over(time, current, active_end - 0.5e-6, active_end)
+    emit("active_ua", last * 1e6)
     window = time <= active_end
-    settle = timing.settle_time(time[window], current[window], reference, 3e-6, pd_fall)
 
     failed = []
+    if abs(last - reference) > ACTIVE_AGREEMENT_A:
+        failed.append(f"the output ends the active run {(last - reference) * 1e6:+.3g} uA "
+                      "from the awake DC point")
+    settle = timing.settle_time(time[window], current[window], reference, SETTLE_BAND_A, pd_fall)
     if ready is None:
         failed.append("READY never rises")
     else:
@@ -178,14 +265,15 @@ def wake(folder, name, active_end, tone_start=None):
 
 
 def system(folder):
-    wake(folder, "system.txt", active_end=12.5e-6, tone_start=12.5e-6)
+    wake(folder, "system.txt", active_end=SYSTEM_ACTIVE_END, tone_start=SYSTEM_ACTIVE_END)
 
 
 def startup(folder):
-    wake(folder, "startup.txt", active_end=12e-6)
+    wake(folder, "startup.txt", active_end=STARTUP_ACTIVE_END)
 
 
 def noise(folder):
+    operating_point(folder / "noise_op.txt")
     path = folder / "noise.txt"
     data = read(path)
     frequency = data["frequency"]
