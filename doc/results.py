@@ -1,20 +1,22 @@
 #!/usr/bin/env python3
-"""Print the README's table of results from a sign-off run's spec/values.csv.
+"""Print the README's table of results from a sign-off run's own table and values.
 
-Usage: python3 doc/results.py "run label" VALUES.csv [VALUES.csv ...] [--runs SPEC_DIR ...]
-A later file's rows replace an earlier file's rows of the same name. A row that a file leaves
-without values (one of its runs gave none) takes the figures that its bench printed in each run
-folder under SPEC_DIR (BENCH/CORNER[_sample_N]/run.log and post.log); a run that printed none
-stays "no value".
+Usage: python3 doc/results.py "run label" SPEC_DIR
+SPEC_DIR is a run's build/signoff/volant/spec, holding signoff's table.md and values.csv. Every
+status is signoff's own, as its table prints it, and every figure is a value it recorded; this
+script judges nothing. A corner where a row holds and signoff recorded no value reads "no value".
 """
 import csv
 import pathlib
-import re
 import sys
 import tomllib
-from collections import defaultdict
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
+CONFIGURATION = ("signoff/volant.limits.toml", "signoff/volant.toml")
+
+
+class RecordError(Exception):
+    """A run's table or values that cannot be read as signoff writes them."""
 
 
 def rows_of(paths):
@@ -34,111 +36,85 @@ def limit_text(row):
     return f"at most {row['max']}{unit}"
 
 
-def meets(row, value):
-    if "min" in row and value < row["min"]:
-        return False
-    if "max" in row and value > row["max"]:
-        return False
-    return True
+def read_table(path):
+    """{about: status} from signoff's table.md."""
+    try:
+        lines = pathlib.Path(path).read_text().splitlines()
+    except OSError as error:
+        raise RecordError(f"cannot read {path}: {error}") from error
+    if len(lines) < 3 or not lines[0].startswith("| Row |"):
+        raise RecordError(f"{path}: not signoff's table")
+    header = [cell.strip() for cell in lines[0].strip().strip("|").split("|")]
+    if "Status" not in header:
+        raise RecordError(f"{path}: no Status column")
+    statuses = {}
+    for number, line in enumerate(lines[2:], start=3):
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) != len(header):
+            raise RecordError(f"{path}:{number}: {len(cells)} cells, header has {len(header)}")
+        statuses[cells[0]] = cells[header.index("Status")]
+    return statuses
 
 
-def printed_figures(run_folder):
-    # a run that ngspice stopped or flagged gives no value, whatever it printed before
-    log = run_folder / "run.log"
-    if log.is_file():
-        text = log.read_text(errors="replace")
-        if "aborted" in text or re.search(r"^\s*Error", text, re.M):
-            return {}
-    figures = {}
-    for name in ("run.log", "post.log"):
-        path = run_folder / name
-        if path.is_file():
-            for line in path.read_text(errors="replace").splitlines():
-                match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)", line)
-                if match:
-                    try:
-                        figures[match.group(1)] = float(match.group(2))
-                    except ValueError:
-                        pass
-    return figures
+def read_values(path):
+    """{row: {corner: [values]}} and {row: {netlists}} from signoff's values.csv."""
+    values, views = {}, {}
+    try:
+        with open(path, newline="") as handle:
+            records = list(csv.DictReader(handle))
+    except OSError as error:
+        raise RecordError(f"cannot read {path}: {error}") from error
+    for number, record in enumerate(records, start=2):
+        try:
+            where, value = record["where"], float(record["value"])
+            name, netlist = record["row"], record["netlist"]
+        except (KeyError, TypeError, ValueError) as error:
+            raise RecordError(f"{path}:{number}: not a row of values") from error
+        corner = next((c for c in CORNERS if where == c or where.startswith(c + "_sample")), None)
+        if corner is None:
+            raise RecordError(f"{path}:{number}: unknown corner {where}")
+        values.setdefault(name, {}).setdefault(corner, []).append(value)
+        views.setdefault(name, set()).add(netlist)
+    return values, views
 
 
-def from_runs(spec_dirs, row):
-    bench, figure = row["figure"].split(".", 1)
-    # the first SPEC_DIR that holds a bench's run at a corner speaks for that corner
-    found = {}
-    for spec_dir in spec_dirs:
-        here = {}
-        for folder in sorted(pathlib.Path(spec_dir, bench).glob("*")):
-            corner = next((c for c in CORNERS if folder.name == c or folder.name.startswith(c + "_sample")), None)
-            if corner is None or corner in found:
-                continue
-            value = printed_figures(folder).get(figure)
-            here.setdefault(corner, [])
-            if value is not None:
-                here[corner].append(value)
-        for corner, seen in here.items():
-            if seen:
-                found[corner] = seen
+def table(label, spec_dir, rows):
+    spec_dir = pathlib.Path(spec_dir)
+    statuses = read_table(spec_dir / "table.md")
+    values, views = read_values(spec_dir / "values.csv")
+    lines = [f"Figures and statuses from signoff's table of {label}; the worst sample at each "
+             "corner where a row has mismatch samples.", "",
+             "| Row | Limit | tt | ss_cold | ff_hot | View | Status |",
+             "|---|---|---|---|---|---|---|"]
+    for row in rows:
+        name = row["name"]
+        status = statuses.get(row.get("about", name))
+        if status is None:
+            raise RecordError(f"signoff's table has no row for {name}")
+        wanted = row.get("corners", list(CORNERS))
+        measured = values.get(name, {})
+        cells = []
+        for corner in CORNERS:
+            if corner in measured:
+                # the worst in the direction of the limit, for display only
+                pick = max if "max" in row else min
+                cells.append(f"{pick(measured[corner]):.4g}")
             else:
-                found.setdefault(corner, None)
-    return {corner: seen for corner, seen in found.items() if seen}
+                cells.append("no value" if corner in wanted else "")
+        view = ", ".join(sorted(views.get(name, []))) or "none"
+        lines.append(f"| {name} | {limit_text(row)} | {' | '.join(cells)} | {view} | {status} |")
+    return "\n".join(lines)
 
 
 def main(argv):
-    runs = []
-    if "--runs" in argv:
-        at = argv.index("--runs")
-        argv, runs = argv[:at], argv[at + 1:]
-    if len(argv) < 3:
+    if len(argv) != 3:
         print(__doc__, file=sys.stderr)
         return 2
-    values = defaultdict(dict)
-    views = defaultdict(set)
-    for path in argv[2:]:
-        with open(path) as handle:
-            records = list(csv.DictReader(handle))
-        for name in {record["row"] for record in records}:
-            values.pop(name, None)
-            views.pop(name, None)
-        for record in records:
-            where = record["where"]
-            corner = next((c for c in CORNERS if where == c or where.startswith(c + "_sample")), None)
-            if corner is None:
-                raise SystemExit(f"unknown corner {where}")
-            value = float(record["value"])
-            values[record["row"]].setdefault(corner, []).append(value)
-            views[record["row"]].add(record["netlist"])
-    specs = rows_of(["signoff/volant.limits.toml", "signoff/volant.toml"])
-    print(f"Figures from {argv[1]}; worst of the mismatch samples where a row has them.")
-    print()
-    print("| Row | Limit | tt | ss_cold | ff_hot | View | Status |")
-    print("|---|---|---|---|---|---|---|")
-    for row in specs:
-        name = row["name"]
-        cells = []
-        status = "met"
-        measured = values.get(name, {})
-        if not measured and runs:
-            measured = from_runs(runs, row)
-            if measured:
-                views[name].add("schematic")
-        for corner in CORNERS:
-            if corner not in measured:
-                wanted = row.get("corners", list(CORNERS))
-                cells.append("no value" if corner in wanted else "")
-                if corner in wanted:
-                    status = "not measured"
-                continue
-            samples = measured[corner]
-            worst = max(samples) if "max" in row else min(samples)
-            cells.append(f"{worst:.4g}")
-            if not all(meets(row, value) for value in samples) and status == "met":
-                status = "missed"
-        if row.get("stretch"):
-            status += " (stretch)"
-        view = ", ".join(sorted(views.get(name, []))) or "none"
-        print(f"| {name} | {limit_text(row)} | {' | '.join(cells)} | {view} | {status} |")
+    try:
+        print(table(argv[1], argv[2], rows_of(CONFIGURATION)))
+    except RecordError as error:
+        print(f"results: {error}", file=sys.stderr)
+        return 1
     return 0
 
 

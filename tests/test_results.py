@@ -1,0 +1,55 @@
+import importlib.util
+import shutil
+
+import pytest
+
+from conftest import CASES, ROOT
+
+spec = importlib.util.spec_from_file_location("results", ROOT / "doc" / "results.py")
+results = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(results)
+
+ROWS = [
+    {"name": "bandwidth", "figure": "ac.bw_mhz", "min": 10, "unit": "MHz",
+     "about": "Closed-loop -3 dB bandwidth at n = 15, VR at the top of its range, core extracted"},
+    {"name": "gain_error_mismatch", "figure": "gain.gain_error_db", "max": 0.4, "unit": "dB",
+     "about": "The same gain error under mismatch, every sample at every corner"},
+    {"name": "sleep_current", "figure": "supply.sleep_ua", "max": 2, "unit": "uA",
+     "corners": ["ff_hot"],
+     "about": "Power-down current from VDD and VDDO, reference excluded, clock running"},
+]
+
+
+def lines_of(folder):
+    return {line.split(" | ")[0].strip("| "): line
+            for line in results.table("a test run", folder, ROWS).splitlines()[4:]}
+
+
+def test_status_and_figures_are_signoffs():
+    lines = lines_of(CASES / "results")
+    # a miss at one corner is shown as signoff showed it, with that corner's figure
+    assert lines["bandwidth"].endswith("| 13 | 9.5 | 15.9 | schematic | missed on the schematic |")
+    # the worst sample at each corner; corners without a value say so
+    assert "| 0.52 | no value | no value |" in lines["gain_error_mismatch"]
+    assert lines["gain_error_mismatch"].endswith("| not measured |")
+    # a row that holds at one corner leaves the others empty
+    assert "|  |  | 1.2 |" in lines["sleep_current"]
+
+
+@pytest.mark.parametrize("damage", ["no_table", "no_values", "short_row", "unknown_corner",
+                                    "missing_row"])
+def test_missing_or_garbled_records_fail(damage, tmp_path):
+    shutil.copytree(CASES / "results", tmp_path, dirs_exist_ok=True)
+    table, values = tmp_path / "table.md", tmp_path / "values.csv"
+    if damage == "no_table":
+        table.unlink()
+    elif damage == "no_values":
+        values.unlink()
+    elif damage == "short_row":
+        table.write_text(table.read_text() + "| only | two |\n")
+    elif damage == "unknown_corner":
+        values.write_text(values.read_text() + "bandwidth,nocorner,1.0,MHz,schematic\n")
+    else:
+        table.write_text("".join(table.read_text().splitlines(keepends=True)[:3]))
+    with pytest.raises(results.RecordError):
+        results.table("a test run", tmp_path, ROWS)
