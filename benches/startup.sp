@@ -26,14 +26,10 @@ set wr_singlescale
 set wr_vecnames
 * every digit of a double, so that the shortest steps at a clock edge keep their own time
 option numdgt=15
-* the awake macro's own DC point (PD is low at t = 0), the settling reference; a record that
-* drifts away from it fails in the post script
-op
-print i(vload) > startup_op.txt
 alterparam tramp = 2u
 reset
 save i(vload) v(pd) v(ready) v(vdd) $qfg_nodes
-tran 1n 8.5u 0 3n
+tran 1n 12u 0 3n
 wrdata startup.txt i(vload) v(pd) v(ready) v(vdd) $qfg_nodes
 .endc
 .end

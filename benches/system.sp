@@ -1,14 +1,13 @@
 volant-conveyor system: wake-up by the sequencer with 10 uA drawn from IIN, then a 1 MHz tone, n = 15
 .include $ROOT/ip/volant.spice
 .include $ROOT/benches/fixture.spice
-* 300 uA at the output is 18.75 uA at the input; the tone starts at the end of the active window
-.param n=15 vr={vdd} idc=-10u amp=18.75u asleep=1
+* 300 uA at the output is 18.75 uA at the input; the tone starts once the active point is taken
+.param n=15 vr={vdd} idc=-10u amp=18.75u
 
-Iin mid iin sin({idc} {amp} 1meg 6u)
-* PD falls at 0.5 us (asleep = 0 holds it low for the awake DC point); CLK runs 160 cycles,
-* past READY, then rests low: after READY the sequencer is static, and the edges of a
-* gate-level clock would only slow the run
-Vpd pd_src 0 pwl(0 {vdd*asleep} 0.5u {vdd*asleep} 0.5002u 0)
+Iin mid iin sin({idc} {amp} 1meg 12.5u)
+* PD falls at 0.5 us; CLK runs 160 cycles, past READY, then rests low: after READY the
+* sequencer is static, and the edges of a gate-level clock would only slow the run
+Vpd pd_src 0 pwl(0 {vdd} 0.5u {vdd} 0.5002u 0)
 Vclk clk_src 0 pulse(0 {vdd} 7n 0.1n 0.1n 9.9n 20n 160)
 * no signal: breakpoints 0.2 to 1.6 ns after each rising CLK edge, where the flops switch.
 * After a breakpoint ngspice steps at most a tenth of the gap to the next one, so the flops
@@ -28,19 +27,13 @@ set wr_singlescale
 set wr_vecnames
 * every digit of a double, so that the shortest steps at a clock edge keep their own time
 option numdgt=15
-* the awake macro's own DC point, the settling reference; a record that drifts away from
-* it fails in the post script
-alterparam asleep = 0
-reset
-op
-print i(vload) > system_op.txt
 * the supplies ramp up in 0.2 us with PD high, so the run starts from all nodes at 0 V: an
-* operating point of the sleeping macro is not always found at ss_cold
-alterparam asleep = 1
+* operating point of the sleeping macro is not always found at ss_cold, nor one of the
+* awake macro, which is why the active point comes from the run's own later part
 alterparam tramp = 0.2u
 reset
 save i(vload) v(pd) v(ready) v(vdd) $qfg_nodes
-tran 1n 11u 0 3n
+tran 1n 17.5u 0 3n
 wrdata system.txt i(vload) v(pd) v(ready) v(vdd) $qfg_nodes
 .endc
 .end

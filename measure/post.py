@@ -25,12 +25,15 @@ THD_PEAK_TOLERANCE = 0.02
 QFG_OP_LIMIT_V = 5e-3
 # CCII2 follows Z1 with a few mV of offset; a larger gap means the outer loop has railed
 FOLLOWER_LIMIT_V = 50e-3
-# the output at the end of an active run against the awake macro's own DC point
+# the output at the end of the settling window against the active point taken later
 ACTIVE_AGREEMENT_A = 1e-6
 SETTLE_BAND_A = 3e-6
-# ends of the active runs, where the tone starts in the system bench (the decks' own times)
-SYSTEM_ACTIVE_END = 6e-6
-STARTUP_ACTIVE_END = 8.5e-6
+# the settling window ends 5.5 us after PD falls; the active point is the mean over the last
+# microsecond before the tone (system) or the record's end (startup), the decks' own times
+SYSTEM_SETTLE_END = 6e-6
+SYSTEM_ACTIVE = (11.5e-6, 12.5e-6)
+STARTUP_SETTLE_END = 8.5e-6
+STARTUP_ACTIVE = (11e-6, 12e-6)
 # the one list of quasi-floating gates and their bias levels, which the decks include
 QFG_LIST = pathlib.Path(__file__).resolve().parent.parent / "benches" / "qfg_nodes.inc"
 
@@ -207,9 +210,12 @@ def falling_edge(time, signal, threshold):
     return time[0] + edge
 
 
-def wake(folder, name, active_end, tone_start=None):
-    """Wake-up figures: settling against the awake macro's own DC point, READY, and the gates
-    at READY."""
+def wake(folder, name, settle_end, active, tone_start=None):
+    """Wake-up figures: settling against the active point, READY, and the gates at READY.
+
+    The settling window ends at settle_end, and the active point is the mean over the later
+    window active, which the settling window's own end cannot drag along.
+    """
     path = folder / name
     data = read(path)
     time = data["time"]
@@ -218,27 +224,26 @@ def wake(folder, name, active_end, tone_start=None):
     pd_fall = falling_edge(time, vector(data, "v(pd)", path), supply / 2)
     ready = timing.first_rise(time, vector(data, "v(ready)", path), supply / 2, pd_fall)
 
-    # the active operating point comes from a run of its own, so that a drift of the record
-    # cannot drag it along; the record's last half microsecond must agree with it
-    op_path = folder / name.replace(".txt", "_op.txt")
-    reference = read_printed(op_path).get("i(vload)")
-    if reference is None:
-        raise MeasureError(f"{op_path}: no i(vload)")
-    emit("active_dc_ua", reference * 1e6)
-    last = timing.mean_over(time, current, active_end - 0.5e-6, active_end)
-    emit("active_ua", last * 1e6)
-    window = time <= active_end
+    # a drift over the record shows as the end of the settling window away from the later
+    # active point
+    if settle_end + 0.5e-6 > active[0]:
+        raise MeasureError("the active point must be taken after the settling window")
+    reference = timing.mean_over(time, current, *active)
+    emit("active_ua", reference * 1e6)
+    last = timing.mean_over(time, current, settle_end - 0.5e-6, settle_end)
+    emit("settle_end_ua", last * 1e6)
+    window = time <= settle_end
 
     failed = []
     if abs(last - reference) > ACTIVE_AGREEMENT_A:
-        failed.append(f"the output ends the active run {(last - reference) * 1e6:+.3g} uA "
-                      "from the awake DC point")
+        failed.append(f"the output at {settle_end * 1e6:.3g} us is {(last - reference) * 1e6:+.3g} "
+                      f"uA from the active point at {active[0] * 1e6:.3g} to {active[1] * 1e6:.3g} us")
     settle = timing.settle_time(time[window], current[window], reference, SETTLE_BAND_A, pd_fall)
     if ready is None:
         failed.append("READY never rises")
     else:
         emit("ready_us", ready * 1e6)
-        late = (time >= pd_fall + ready) & window
+        late = (time >= pd_fall + ready) & (time <= active[1])
         worst = max(float(np.max(np.abs(gate_v[late] - bias_v[late])))
                     for _, gate_v, bias_v in qfg_columns(data, path))
         emit("qfg_ready_error_mv", worst * 1e3)
@@ -265,11 +270,11 @@ def wake(folder, name, active_end, tone_start=None):
 
 
 def system(folder):
-    wake(folder, "system.txt", active_end=SYSTEM_ACTIVE_END, tone_start=SYSTEM_ACTIVE_END)
+    wake(folder, "system.txt", SYSTEM_SETTLE_END, SYSTEM_ACTIVE, tone_start=SYSTEM_ACTIVE[1])
 
 
 def startup(folder):
-    wake(folder, "startup.txt", active_end=STARTUP_ACTIVE_END)
+    wake(folder, "startup.txt", STARTUP_SETTLE_END, STARTUP_ACTIVE)
 
 
 def noise(folder):

@@ -180,8 +180,8 @@ def test_thd_with_a_missing_record_fails(tmp_path, monkeypatch, capsys):
 # system and startup
 
 def system_case(folder, **changes):
-    settings = dict(pd_fall=0.5e-6, active_end=post.SYSTEM_ACTIVE_END, settle_after=1.2e-6,
-                    ready_after=2.5e-6, tone_start=post.SYSTEM_ACTIVE_END)
+    settings = dict(pd_fall=0.5e-6, settle_end=post.SYSTEM_SETTLE_END, active=post.SYSTEM_ACTIVE,
+                    settle_after=1.2e-6, ready_after=2.5e-6, tone_start=post.SYSTEM_ACTIVE[1])
     settings.update(changes)
     return post_runs.wake(folder, "system.txt", **settings)
 
@@ -193,7 +193,7 @@ def test_system_figures(tmp_path, monkeypatch, capsys):
     assert figures["settle_us"] == pytest.approx(known["settle_us"], abs=0.01)
     assert figures["ready_us"] == pytest.approx(known["ready_us"], abs=0.01)
     assert figures["qfg_ready_error_mv"] == pytest.approx(known["qfg_ready_error_mv"], abs=1e-3)
-    assert figures["active_dc_ua"] == pytest.approx(160.0, abs=1e-3)
+    assert figures["active_ua"] == pytest.approx(160.0, abs=1e-3)
     assert figures["tone_error_db"] == pytest.approx(0.1, abs=0.01)
 
 
@@ -213,35 +213,36 @@ def test_ready_after_the_output_settles_passes(tmp_path, monkeypatch, capsys):
     assert passes("system", tmp_path, monkeypatch, capsys)["settle_us"] == pytest.approx(1.5, abs=0.01)
 
 
-def test_settling_is_against_the_separate_dc_point(tmp_path, monkeypatch, capsys):
-    # the DC point is 0.8 uA above the record's end: the band is about the DC point, so the
-    # rising output enters it later than it would enter a band about its own end
-    system_case(tmp_path, dc_offset=0.8e-6)
+def test_settling_is_against_the_later_active_point(tmp_path, monkeypatch, capsys):
+    # the active point is 0.8 uA above the settling window's end: the band is about the active
+    # point, so the rising output enters it later than it would enter a band about its own end
+    system_case(tmp_path, late_offset=0.8e-6)
     figures = passes("system", tmp_path, monkeypatch, capsys)
     tau = 1.2e-6 / math.log(160 / 3)
     expected = tau * math.log(160 / 2.2)
     assert figures["settle_us"] == pytest.approx(expected * 1e6, abs=0.01)
 
 
-@pytest.mark.parametrize("changes", [dict(dc_offset=1.5e-6), dict(dc_offset=-1.5e-6),
-                                     dict(drift=2e-6)])
-def test_record_away_from_the_dc_point_fails(changes, tmp_path, monkeypatch, capsys):
-    # a slow drift over the active window, or a record on another state than the DC point
+@pytest.mark.parametrize("changes", [dict(late_offset=1.5e-6), dict(late_offset=-1.5e-6),
+                                     dict(drift=2.5e-6)])
+def test_record_away_from_the_active_point_fails(changes, tmp_path, monkeypatch, capsys):
+    # a slow drift over the record, or an output that moves on after the settling window
     system_case(tmp_path, **changes)
     fails("system", tmp_path, monkeypatch, capsys, absent=["settle_us"])
 
 
 def test_unsettled_output_fails(tmp_path, monkeypatch, capsys):
-    system_case(tmp_path, settle_after=post.SYSTEM_ACTIVE_END)
+    system_case(tmp_path, settle_after=post.SYSTEM_SETTLE_END)
     fails("system", tmp_path, monkeypatch, capsys, absent=["settle_us"])
 
 
-@pytest.mark.parametrize("damage", ["no_op", "no_ready", "no_gate", "nan"])
+@pytest.mark.parametrize("damage", ["short", "no_ready", "no_gate", "nan"])
 def test_system_missing_or_garbled_fails(damage, tmp_path, monkeypatch, capsys):
     system_case(tmp_path)
     record = tmp_path / "system.txt"
-    if damage == "no_op":
-        (tmp_path / "system_op.txt").unlink()
+    if damage == "short":
+        lines = record.read_text().splitlines()
+        record.write_text("\n".join(lines[:2000]) + "\n")
     elif damage == "no_ready":
         lines = record.read_text().splitlines()
         lines[0] = lines[0].replace("v(ready)", "v(other)")
@@ -261,8 +262,8 @@ def test_system_missing_or_garbled_fails(damage, tmp_path, monkeypatch, capsys):
 
 def test_startup_figures(tmp_path, monkeypatch, capsys):
     known = post_runs.wake(tmp_path, "startup.txt", pd_fall=3e-6,
-                           active_end=post.STARTUP_ACTIVE_END, settle_after=0.9e-6,
-                           ready_after=2.5e-6)
+                           settle_end=post.STARTUP_SETTLE_END, active=post.STARTUP_ACTIVE,
+                           settle_after=0.9e-6, ready_after=2.5e-6)
     figures = passes("startup", tmp_path, monkeypatch, capsys)
     assert figures["settle_us"] == pytest.approx(known["settle_us"], abs=0.01)
     assert figures["ready_us"] == pytest.approx(known["ready_us"], abs=0.01)

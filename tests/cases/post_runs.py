@@ -109,20 +109,23 @@ def thd(folder, peak=300e-6, peak_dc=300e-6, hd=None, hd_dc=None):
             "hd2_dc_db": hd_dc.get(2), "peak_ua": peak * 1e6, "peak_dc_ua": peak_dc * 1e6}
 
 
-def wake(folder, name, pd_fall, active_end, settle_after, ready_after, reference=160e-6,
-         drift=0.0, dc_offset=0.0, tone_start=None, tone_peak=300e-6, qfg_mv=(2.0, 4.0, 1.0, 3.0)):
+def wake(folder, name, pd_fall, settle_end, active, settle_after, ready_after,
+         reference=160e-6, drift=0.0, late_offset=0.0, tone_start=None, tone_peak=300e-6,
+         qfg_mv=(2.0, 4.0, 1.0, 3.0)):
     """A wake-up record: the output rises exponentially from PD falling, so that it enters the
-    3 uA band settle_after seconds later; READY rises ready_after seconds after PD falls.
+    3 uA band about `reference` settle_after seconds later; READY rises ready_after seconds
+    after PD falls.
 
-    drift adds a ramp of that many amperes over the active window; dc_offset moves the awake
-    DC point of the separate run away from the record.
+    drift adds a ramp of that many amperes from PD falling to the end of the active window;
+    late_offset steps the output by that much between the settling and the active windows.
     """
-    stop = active_end + (5e-6 if tone_start is not None else 0.0)
+    stop = active[1] + (5e-6 if tone_start is not None else 0.0)
     time = np.linspace(0.0, stop, int(stop / 5e-9) + 1)
     tau = settle_after / math.log(reference / 3e-6)
     awake = time >= pd_fall
     current = np.where(awake, reference * (1 - np.exp(-(time - pd_fall) / tau)), 0.0)
-    current = current + drift * np.clip(time / active_end, 0, 1)
+    current = current + drift * np.clip((time - pd_fall) / (active[1] - pd_fall), 0, 1)
+    current = current + np.where(time > (settle_end + active[0]) / 2, late_offset, 0.0)
     if tone_start is not None:
         after = time >= tone_start
         current = current + np.where(after, tone_peak * np.sin(2 * np.pi * TONE_HZ *
@@ -138,9 +141,8 @@ def wake(folder, name, pd_fall, active_end, settle_after, ready_after, reference
         columns += [(f"v({TOP}.xanalog.{gate})", 0.4 + offset),
                     (f"v({TOP}.xanalog.{bias})", np.full_like(time, 0.4))]
     write_columns(folder / name, columns)
-    write_printed(folder / name.replace(".txt", "_op.txt"), {"i(vload)": reference + dc_offset})
     return {"settle_us": settle_after * 1e6, "ready_us": ready_after * 1e6,
-            "qfg_ready_error_mv": max(qfg_mv), "active_dc_ua": (reference + dc_offset) * 1e6}
+            "qfg_ready_error_mv": max(qfg_mv), "active_ua": (reference + late_offset) * 1e6}
 
 
 def noise(folder, density_a=120e-12):
