@@ -18,3 +18,6 @@ script gives no THD when the fundamental is more than 2 % from 300 uA.
 |---|---|---|---|
 | tt | -41.06 dB (296.2 uA) | -39.20 dB (299.7 uA) | -44.06, -43.61 dB |
 | ss_cold | -38.84 dB (297.8 uA) | -36.53 dB (299.7 uA) | -43.85, -43.53 dB |
+| ff_hot | -40.76 dB (293.9 uA) | -39.86 dB (299.7 uA) | -44.85, -44.33 dB |
+
+With the whole count the THD row is missed at every corner, not at ss_cold alone.
