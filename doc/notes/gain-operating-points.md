@@ -31,6 +31,9 @@ within 1 us, and IOUT at -1.5 uA at 5 us, as in the normal operating point. The 
 Fix, in the benches: the gain, ac and noise benches print every quasi-floating gate with its
 bias level, Z1 and X2 after each `op`, and the post script gives no figure from a run where a
 gate is more than 5 mV off its bias or Z1 is more than 50 mV from X2. A sample in the second
-state now fails for want of a value instead of giving a wrong one. The circuit itself still
+state now fails for want of a value instead of giving a wrong one: sample 2's deck, rerun with
+the changed bench, is stopped at n = 13 with Z1 107 mV below X2 (133 and 155 mV at n = 14 and
+15). The worst tt sample (19, 0.51 dB low at n = 15 with VR low) passes the check, with its
+gates within 2.3 mV and Z1 7 mV below X2, so its gain error is the circuit's own. The circuit itself still
 has the second state under mismatch, since an operating point search finds it; a wake-up did
 not reach it in the one sample tried, which is not a proof that none can.
