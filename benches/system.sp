@@ -28,7 +28,8 @@ set wr_vecnames
 * every digit of a double, so that the shortest steps at a clock edge keep their own time
 option numdgt=15
 * the supplies ramp up in 0.2 us with PD high, so the run starts from all nodes at 0 V: an
-* operating point of the sleeping macro is not always found at ss_cold
+* operating point of the sleeping macro is not always found at ss_cold, nor one of the
+* awake macro, which is why the active point comes from the run's own later part
 alterparam tramp = 0.2u
 reset
 save i(vload) v(pd) v(ready) v(vdd) $qfg_nodes

@@ -6,6 +6,7 @@ missing or garbled, or a figure that cannot be taken, ends the run with a non-ze
 import math
 import os
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -17,6 +18,24 @@ TONE_HZ = 1e6
 GAIN_AT_HZ = 1e5
 # input tone of the system bench: 300 uA at the output at n = 15
 SYSTEM_TONE_A = 18.75e-6
+# output peak of the THD runs, and how far the fundamental may be from it
+THD_PEAK_A = 300e-6
+THD_PEAK_TOLERANCE = 0.02
+# a quasi-floating gate further than this from its bias level voids an operating point
+QFG_OP_LIMIT_V = 5e-3
+# CCII2 follows Z1 with a few mV of offset; a larger gap means the outer loop has railed
+FOLLOWER_LIMIT_V = 50e-3
+# the output at the end of the settling window against the active point taken later
+ACTIVE_AGREEMENT_A = 1e-6
+SETTLE_BAND_A = 3e-6
+# the settling window ends 5.5 us after PD falls; the active point is the mean over the last
+# microsecond before the tone (system) or the record's end (startup), the decks' own times
+SYSTEM_SETTLE_END = 6e-6
+SYSTEM_ACTIVE = (11.5e-6, 12.5e-6)
+STARTUP_SETTLE_END = 8.5e-6
+STARTUP_ACTIVE = (11e-6, 12e-6)
+# the one list of quasi-floating gates and their bias levels, which the decks include
+QFG_LIST = pathlib.Path(__file__).resolve().parent.parent / "benches" / "qfg_nodes.inc"
 
 
 def run_folder():
@@ -37,7 +56,72 @@ def output_current(vectors, path):
     return vector(vectors, "i(vload)", path)
 
 
+def qfg_pairs(path=QFG_LIST):
+    """(gate, bias) names below the macro's analog part, in the order of the benches' list."""
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    lines = [line for line in text.splitlines() if line.strip().startswith("set qfg_nodes")]
+    if len(lines) != 1:
+        raise MeasureError(f"{path}: no single qfg_nodes list")
+    names = re.findall(r"v\(\{\$top\}\.([\w.]+)\)", lines[0])
+    if not names or len(names) % 2:
+        raise MeasureError(f"{path}: the list does not hold gate and bias pairs")
+    return list(zip(names[0::2], names[1::2]))
+
+
+def read_printed(path):
+    """{name: value} from ngspice's print of scalar vectors, one `name = value` a line."""
+    try:
+        lines = [line for line in path.read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if not lines:
+        raise MeasureError(f"{path}: empty")
+    values = {}
+    for number, line in enumerate(lines, start=1):
+        match = re.fullmatch(r"\s*(\S+)\s*=\s*(\S+)\s*", line)
+        if not match:
+            raise MeasureError(f"{path}:{number}: not a printed value")
+        try:
+            value = float(match.group(2))
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: not a number") from error
+        if not math.isfinite(value):
+            raise MeasureError(f"{path}:{number}: value not finite")
+        values[match.group(1).lower()] = value
+    return values
+
+
+def node(values, suffix, path):
+    """The one vector whose hierarchical name ends in suffix."""
+    names = [name for name in values if name.endswith(f".{suffix})")]
+    if len(names) != 1:
+        raise MeasureError(f"{path}: node {suffix} found {len(names)} times")
+    return values[names[0]]
+
+
+def operating_point(path):
+    """Worst distance of a quasi-floating gate from its bias at an operating point, in V.
+
+    Fails where a gate is off by more than QFG_OP_LIMIT_V or where CCII2 does not follow Z1,
+    since every small-signal figure taken there would be wrong.
+    """
+    values = read_printed(path)
+    errors = [(abs(node(values, gate, path) - node(values, bias, path)), gate)
+              for gate, bias in qfg_pairs()]
+    worst, gate = max(errors)
+    if worst > QFG_OP_LIMIT_V:
+        raise MeasureError(f"{path}: {gate} is {worst * 1e3:.3g} mV from its bias level")
+    gap = node(values, "z1", path) - node(values, "x2", path)
+    if abs(gap) > FOLLOWER_LIMIT_V:
+        raise MeasureError(f"{path}: Z1 is {gap * 1e3:.3g} mV from X2; CCII2 does not follow")
+    return worst
+
+
 def ac(folder):
+    emit("qfg_op_error_mv", operating_point(folder / "ac_op.txt") * 1e3)
     path = folder / "ac.txt"
     data = read(path)
     frequency = data["frequency"]
@@ -49,8 +133,11 @@ def ac(folder):
 def gain(folder):
     errors = []
     bandwidths = []
+    qfg_worst = 0.0
     for end in ("top", "low"):
         for code in range(16):
+            qfg_worst = max(qfg_worst, operating_point(
+                folder / f"gain_op_{1 if end == 'top' else 0}_{code}.txt"))
             path = folder / f"gain_{1 if end == 'top' else 0}_{code}.txt"
             data = read(path)
             frequency = data["frequency"]
@@ -66,6 +153,7 @@ def gain(folder):
     emit("bw_ratio", max(bandwidths) / min(bandwidths))
     emit("bw_min_mhz", min(bandwidths) / 1e6)
     emit("bw_max_mhz", max(bandwidths) / 1e6)
+    print(f"# worst quasi-floating gate at the 32 operating points {qfg_worst * 1e3:.3g} mV")
 
 
 def thd(folder):
@@ -74,9 +162,14 @@ def thd(folder):
         data = read(path)
         current = output_current(data, path)
         result = spectrum.distortion(data["time"], current, TONE_HZ, periods=4)
+        peak = result["fundamental"]
+        emit(label.replace("thd_", "peak_").replace("_db", "_ua"), peak * 1e6)
+        # THD is only the specification's at the specification's output peak
+        if abs(peak / THD_PEAK_A - 1) > THD_PEAK_TOLERANCE:
+            raise MeasureError(f"{path}: the fundamental is {peak * 1e6:.4g} uA, not within "
+                               f"{THD_PEAK_TOLERANCE:.0%} of {THD_PEAK_A * 1e6:.0f} uA")
         emit(label, result["thd_db"])
         emit(label.replace("thd", "hd2"), result["hd2_db"])
-        emit(label.replace("thd_", "peak_").replace("_db", "_ua"), result["fundamental"] * 1e6)
 
 
 LOOPS = {1: "pm_outer_deg", 2: "pm_ccii1_deg", 3: "pm_ccii2_deg", 4: "pm_reference_deg"}
@@ -111,22 +204,9 @@ def loop(folder):
     emit("pm_ccii2_clamp_deg", min(loop_margin(folder, 3, code, "_clamp") for code in (0, 15)))
 
 
-# quasi-floating gates and their bias levels, by the ends of their hierarchical names
-QFG_PAIRS = (("xbias.gp", "xbias.vbpq"), ("xccii1.qfg", "ib1"), ("xccii2.qfg", "ib2"),
-             ("xnet.cg", "xnet.vg"))
-
-
 def qfg_columns(vectors, path):
-    pairs = []
-    for gate, bias in QFG_PAIRS:
-        found = []
-        for suffix in (gate, bias):
-            names = [name for name in vectors if name.endswith(f".{suffix})")]
-            if len(names) != 1:
-                raise MeasureError(f"{path}: quasi-floating gate node {suffix} found {len(names)} times")
-            found.append(vectors[names[0]])
-        pairs.append((gate, found[0], found[1]))
-    return pairs
+    return [(gate, node(vectors, gate, path), node(vectors, bias, path))
+            for gate, bias in qfg_pairs()]
 
 
 def falling_edge(time, signal, threshold):
@@ -136,8 +216,12 @@ def falling_edge(time, signal, threshold):
     return time[0] + edge
 
 
-def wake(folder, name, active_end, tone_start=None):
-    """Wake-up figures: settling against the active point, READY, and the gates at READY."""
+def wake(folder, name, settle_end, active, tone_start=None):
+    """Wake-up figures: settling against the active point, READY, and the gates at READY.
+
+    The settling window ends at settle_end, and the active point is the mean over the later
+    window active, which the settling window's own end cannot drag along.
+    """
     path = folder / name
     data = read(path)
     time = data["time"]
@@ -146,18 +230,26 @@ def wake(folder, name, active_end, tone_start=None):
     pd_fall = falling_edge(time, vector(data, "v(pd)", path), supply / 2)
     ready = timing.first_rise(time, vector(data, "v(ready)", path), supply / 2, pd_fall)
 
-    # the active operating point: the last microsecond of the active run
-    reference = timing.mean_over(time, current, active_end - 1e-6, active_end)
+    # a drift over the record shows as the end of the settling window away from the later
+    # active point
+    if settle_end + 0.5e-6 > active[0]:
+        raise MeasureError("the active point must be taken after the settling window")
+    reference = timing.mean_over(time, current, *active)
     emit("active_ua", reference * 1e6)
-    window = time <= active_end
-    settle = timing.settle_time(time[window], current[window], reference, 3e-6, pd_fall)
+    last = timing.mean_over(time, current, settle_end - 0.5e-6, settle_end)
+    emit("settle_end_ua", last * 1e6)
+    window = time <= settle_end
 
     failed = []
+    if abs(last - reference) > ACTIVE_AGREEMENT_A:
+        failed.append(f"the output at {settle_end * 1e6:.3g} us is {(last - reference) * 1e6:+.3g} "
+                      f"uA from the active point at {active[0] * 1e6:.3g} to {active[1] * 1e6:.3g} us")
+    settle = timing.settle_time(time[window], current[window], reference, SETTLE_BAND_A, pd_fall)
     if ready is None:
         failed.append("READY never rises")
     else:
         emit("ready_us", ready * 1e6)
-        late = (time >= pd_fall + ready) & window
+        late = (time >= pd_fall + ready) & (time <= active[1])
         worst = max(float(np.max(np.abs(gate_v[late] - bias_v[late])))
                     for _, gate_v, bias_v in qfg_columns(data, path))
         emit("qfg_ready_error_mv", worst * 1e3)
@@ -184,14 +276,15 @@ def wake(folder, name, active_end, tone_start=None):
 
 
 def system(folder):
-    wake(folder, "system.txt", active_end=12.5e-6, tone_start=12.5e-6)
+    wake(folder, "system.txt", SYSTEM_SETTLE_END, SYSTEM_ACTIVE, tone_start=SYSTEM_ACTIVE[1])
 
 
 def startup(folder):
-    wake(folder, "startup.txt", active_end=12e-6)
+    wake(folder, "startup.txt", STARTUP_SETTLE_END, STARTUP_ACTIVE)
 
 
 def noise(folder):
+    operating_point(folder / "noise_op.txt")
     path = folder / "noise.txt"
     data = read(path)
     frequency = data["frequency"]
