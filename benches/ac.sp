@@ -22,7 +22,7 @@ set wr_vecnames
 option numdgt=7
 * the gates and the follower at the operating point, checked by the post script
 op
-print $qfg_nodes v(xdut.z1) v(xdut.xcore.x2) > ac_op.txt
+print $qfg_nodes v(z1) v(x2) > ac_op.txt
 ac dec 40 10k 1g
 wrdata ac.txt i(vload)
 .endc

@@ -30,7 +30,7 @@ while top >= 0
     reset
     * every operating point is checked by the post script: the gates and the follower
     op
-    print $qfg_nodes v(xdut.z1) v(xdut.xcore.x2) > gain_op_{$&top}_{$&code}.txt
+    print $qfg_nodes v(z1) v(x2) > gain_op_{$&top}_{$&code}.txt
     if top = 1
       ac dec 20 10k 500meg
     else

@@ -22,7 +22,7 @@ set wr_vecnames
 option numdgt=7
 * the gates and the follower at the operating point, checked by the post script
 op
-print $qfg_nodes v(xdut.z1) v(xdut.xcore.x2) > noise_op.txt
+print $qfg_nodes v(z1) v(x2) > noise_op.txt
 noise v(load, mid) Iin dec 20 10k 100meg
 setplot noise1
 wrdata noise.txt onoise_spectrum

@@ -10,18 +10,19 @@ Vclk clk_src 0 0
 * the clamp holds for the sequencer's 50 cycles after the wake and opens at 1.06 us
 Vclamp clamp_src 0 pwl(0 {vdd} 1.06u {vdd} 1.0602u 0)
 Xbclamp clamp_seq clamp_src vbench 0 sg13g2_buf_1
-Xdut vdd 0 vddo iref iin iout vr g0 g1 g2 g3 pd clk clamp_seq clk_gated volant_analog
+Xdut vdd 0 vddo iref iin iout vr g0 g1 g2 g3 pd clk clamp_seq clk_gated
++ iin z1 ref ref x2 x2 x2 volant_analog
 
 * the second DC state of the outer loop, seen once in an operating point: Z1 near the supply
-.ic v(xdut.z1)={vdd}
+.ic v(z1)={vdd}
 
 .control
 set num_threads=1
-save v(xdut.z1) v(xdut.xcore.x2) v(vdd) i(vload)
+save v(z1) v(x2) v(vdd) i(vload)
 tran 1n 4u 0 3n
-meas tran z1_start find v(xdut.z1) at=2n
-meas tran z1_end avg v(xdut.z1) from=3.5u to=4u
-meas tran x2_end avg v(xdut.xcore.x2) from=3.5u to=4u
+meas tran z1_start find v(z1) at=2n
+meas tran z1_end avg v(z1) from=3.5u to=4u
+meas tran x2_end avg v(x2) from=3.5u to=4u
 meas tran iout_end avg i(vload) from=3.5u to=4u
 * a run that did not start in the high state shows nothing, so it gives no figure
 let started_high = z1_start gt (0.9 * vecmax(v(vdd)))

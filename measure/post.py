@@ -95,8 +95,8 @@ def read_printed(path):
 
 
 def node(values, suffix, path):
-    """The one vector whose hierarchical name ends in suffix."""
-    names = [name for name in values if name.endswith(f".{suffix})")]
+    """The one vector whose name is suffix or whose hierarchical name ends in it."""
+    names = [name for name in values if name.endswith(f".{suffix})") or name == f"v({suffix})"]
     if len(names) != 1:
         raise MeasureError(f"{path}: node {suffix} found {len(names)} times")
     return values[names[0]]

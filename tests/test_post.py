@@ -284,11 +284,16 @@ def test_noise_without_its_operating_point_fails(tmp_path, monkeypatch, capsys):
 
 # loop
 
-def margins(outer=(50.0, 60.0), others=(55.0, 70.0, 65.0)):
-    table = {(1, 0): outer[0], (1, 15): outer[1]}
+def margins(outer=(50.0, 60.0), others=(55.0, 70.0, 65.0), low=(75.0, 85.0), clamp=(90.0, 95.0)):
+    table = {(1, 0, ""): outer[0], (1, 15, ""): outer[1]}
     for probe, margin in zip((2, 3, 4), others):
-        table[(probe, 0)] = margin
-        table[(probe, 15)] = margin + 5
+        table[(probe, 0, "")] = margin
+        table[(probe, 15, "")] = margin + 5
+    for probe in (1, 2, 3, 4):
+        table[(probe, 0, "_low")] = low[0] + probe
+        table[(probe, 15, "_low")] = low[1] + probe
+    table[(3, 0, "_clamp")] = clamp[0]
+    table[(3, 15, "_clamp")] = clamp[1]
     return table
 
 
@@ -309,10 +314,27 @@ def test_each_loop_keeps_its_own_margin(tmp_path, monkeypatch, capsys):
     assert figures["pm_reference_deg"] == pytest.approx(60.0, abs=0.5)
 
 
+@pytest.mark.parametrize("low, clamp", [((48.0, 70.0), (52.0, 90.0)), ((70.0, 48.0), (90.0, 52.0))])
+def test_vr_low_and_clamped_margins_in_both_orders(low, clamp, tmp_path, monkeypatch, capsys):
+    post_runs.loop(tmp_path, margins(low=low, clamp=clamp))
+    figures = passes("loop", tmp_path, monkeypatch, capsys)
+    # the worst low-VR case is probe 1 at the lower of the two codes
+    assert figures["pm_vr_low_deg"] == pytest.approx(min(low) + 1, abs=0.5)
+    assert figures["pm_ccii2_clamp_deg"] == pytest.approx(52.0, abs=0.5)
+    # the rows of the specification stay at VR top
+    assert figures["pm_outer_deg"] == pytest.approx(50.0, abs=0.5)
+
+
 def test_loop_with_a_missing_run_fails(tmp_path, monkeypatch, capsys):
     post_runs.loop(tmp_path, margins())
     (tmp_path / "loop_3_15_1.txt").unlink()
     fails("loop", tmp_path, monkeypatch, capsys, absent=["pm_ccii2_deg"])
+
+
+def test_loop_with_a_missing_clamped_run_fails(tmp_path, monkeypatch, capsys):
+    post_runs.loop(tmp_path, margins())
+    (tmp_path / "loop_3_0_clamp_0.txt").unlink()
+    fails("loop", tmp_path, monkeypatch, capsys, absent=["pm_ccii2_clamp_deg"])
 
 
 # common

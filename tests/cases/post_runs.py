@@ -42,8 +42,8 @@ def op_values(errors_mv=(1.0, 2.0, 3.0, 0.5), follower_mv=-4.0):
     for (gate, bias), error in zip(post.qfg_pairs(), errors_mv):
         values[f"v({TOP}.{gate})"] = 0.4 + error * 1e-3
         values[f"v({TOP}.{bias})"] = 0.4
-    values[f"v({TOP}.z1)"] = 0.62 + follower_mv * 1e-3
-    values[f"v({TOP}.xcore.x2)"] = 0.62
+    values["v(z1)"] = 0.62 + follower_mv * 1e-3
+    values["v(x2)"] = 0.62
     return values
 
 
@@ -177,16 +177,22 @@ def two_pole(frequency, crossing, margin_deg, low_pole=1e5):
 
 
 def loop(folder, margins):
-    """margins: {(probe, code): degrees}; every probe at n = 0 and 15."""
+    """margins: {(probe, code, case): degrees}, case "" (VR top), "_low" or "_clamp" (probe 3)."""
     frequency = np.logspace(4, np.log10(2e9), 140)
     names = {1: ("v(x2_d)", "v(x2)", "i(vp1)"), 2: ("v(iin)", "v(x1_s)", "i(vp2)"),
              3: ("v(x2_d)", "v(x2_s)", "i(vp3)"), 4: ("v(ref)", "v(ref_s)", "i(vp4)")}
-    for (probe, code), margin in margins.items():
+    for (probe, code, case), margin in margins.items():
         runs = probe_runs(two_pole(frequency, 20e6, margin))
         for mode, vectors in enumerate(runs):
-            write_columns(folder / f"loop_{probe}_{code}_{mode}.txt",
+            write_columns(folder / f"loop_{probe}_{code}{case}_{mode}.txt",
                           [("frequency", frequency)] +
                           [(name, vector.astype(complex)) for name, vector in
                            zip(names[probe], vectors)])
-    return {post.LOOPS[probe]: min(margin for (p, _), margin in margins.items() if p == probe)
-            for probe in names}
+    known = {post.LOOPS[probe]: min(margin for (p, _, case), margin in margins.items()
+                                    if p == probe and case == "")
+             for probe in names}
+    known["pm_vr_low_deg"] = min(margin for (_, _, case), margin in margins.items()
+                                 if case == "_low")
+    known["pm_ccii2_clamp_deg"] = min(margin for (_, _, case), margin in margins.items()
+                                      if case == "_clamp")
+    return known
