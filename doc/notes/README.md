@@ -24,3 +24,6 @@ macro figures come from the sign-off benches.
 | [gated-clock-edge](gated-clock-edge.md) | power-down block, sequencer clock |
 | [wake-timestep](wake-timestep.md) | whole-circuit benches |
 | [ccii2-qfg-cold-wake](ccii2-qfg-cold-wake.md) | CCII2 (open) |
+| [gain-operating-points](gain-operating-points.md) | gain bench, outer loop |
+| [thd-harmonics](thd-harmonics.md) | THD measurement |
+| [wake-reference](wake-reference.md) | whole-circuit benches |
