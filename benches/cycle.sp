@@ -1,6 +1,9 @@
 volant-conveyor cycle: gain steps and a sleep while awake, with 10 uA drawn from IIN
 .include $ROOT/ip/volant.spice
 .include $ROOT/benches/fixture.spice
+* KLU: at ss_cold the default sparse solver reorders its matrix at nearly every step (the note
+* "Whole-circuit transients slow at ss_cold")
+.options klu
 .param n=0 vr={vdd} idc=-10u
 
 Iin mid iin dc {idc}

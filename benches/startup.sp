@@ -1,6 +1,9 @@
 volant-conveyor startup: supplies from 0 V with PD high, then PD falls, n = 15, 10 uA drawn from IIN
 .include $ROOT/ip/volant.spice
 .include $ROOT/benches/fixture.spice
+* KLU: at ss_cold the default sparse solver reorders its matrix at nearly every step (the note
+* "Whole-circuit transients slow at ss_cold")
+.options klu
 .param n=15 vr={vdd} idc=-10u
 
 Iin mid iin dc {idc}

@@ -1,6 +1,9 @@
 volant-conveyor supply: asleep with CLK running, then idle and awake, n = 15, VR at the top
 .include $ROOT/ip/volant.spice
 .include $ROOT/benches/fixture.spice
+* KLU: at ss_cold the default sparse solver reorders its matrix at nearly every step (the note
+* "Whole-circuit transients slow at ss_cold")
+.options klu
 .param n=15 vr={vdd}
 
 Iin mid iin dc 0

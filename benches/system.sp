@@ -1,6 +1,9 @@
 volant-conveyor system: wake-up by the sequencer with 10 uA drawn from IIN, then a 1 MHz tone, n = 15
 .include $ROOT/ip/volant.spice
 .include $ROOT/benches/fixture.spice
+* KLU: at ss_cold the default sparse solver reorders its matrix at nearly every step (the note
+* "Whole-circuit transients slow at ss_cold")
+.options klu
 * 300 uA at the output is 18.75 uA at the input; the tone starts once the active point is taken
 .param n=15 vr={vdd} idc=-10u amp=18.75u
 

@@ -27,3 +27,4 @@ macro figures come from the sign-off benches.
 | [gain-operating-points](gain-operating-points.md) | gain bench, outer loop |
 | [thd-harmonics](thd-harmonics.md) | THD measurement |
 | [wake-reference](wake-reference.md) | whole-circuit benches |
+| [ss-cold-solver-time](ss-cold-solver-time.md) | whole-circuit benches |
