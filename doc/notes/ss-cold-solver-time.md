@@ -24,5 +24,5 @@ Fix: the whole-circuit transient decks set `.options klu`. The whole system deck
 took 460 s against 1,310 s in that sign-off run (with eleven runs sharing eight cores), and its
 figures agree to three or four digits (settle_us 1.0624 against 1.0621, tone_error_db 0.1526
 against 0.1523, qfg_ready_error_mv 65.3 against 65.0). The small-signal decks keep the default
-solver, since KLU breaks `.noise` in this ngspice, and the gain deck was slower with KLU (152 s
-against 104 s at ss_cold).
+solver, since KLU breaks `.noise` in this ngspice. The gain deck with KLU at ss_cold took 152 s
+against 104 s in that sign-off run, on a machine more loaded, so KLU was not taken there.
