@@ -78,13 +78,23 @@ XMP REF GP VDD VDD sg13_lv_pmos w=14u l=0.13u ng=7  $ 28 x XMPQ: ~90 uA quiescen
 XMPQ VBPQ VBPQ VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1  $ bias diode at 2.5 uA
 XCB GN GP cap_cmim w=20u l=20u
 * C_bat ~0.6 pF, >10 x the gate of XMP
-* large resistor: four weak PMOS in series, gates on VSS, wells on the bias side
-* about 8 Mohm (31 kHz with C_bat), far above the gate leakage of XMP, so .op and
-* the transient agree; a gate-at-VDD cutoff device passed less than the leakage
-XMR1 GP VSS r1 VBPQ sg13_lv_pmos w=0.15u l=10u ng=1
-XMR2 r1 VSS r2 VBPQ sg13_lv_pmos w=0.15u l=10u ng=1
-XMR3 r2 VSS r3 VBPQ sg13_lv_pmos w=0.15u l=10u ng=1
-XMR4 r3 VSS VBPQ VBPQ sg13_lv_pmos w=0.15u l=10u ng=1
+* holding element: one PMOS from GP to VBPQ, its gate and well at the mean of its
+* ends, so its current is odd in GP - VBPQ and GP does not creep under signal
+XMH GP HG VBPQ HM sg13_lv_pmos w=0.3u l=2u ng=1  $ 1/77 of XMHD: 1e-7 S at every corner, corner under 30 kHz
+XMHA GP HG HM HM sg13_lv_pmos w=0.15u l=10u ng=1  $ two weak halves set HM's DC at the mean
+XMHB VBPQ HG HM HM sg13_lv_pmos w=0.15u l=10u ng=1
+XCH1 GP HM cap_cmim w=5.77u l=5.77u  $ 50 fF
+XCH2 HM VBPQ cap_cmim w=4.76u l=4.76u
+* XCH2 is smaller by the wire load and the buffer's input on HM (trimmed at tt), so HM
+* sits at the mean at the signal too
+* unity buffer from HM to HN, then a PMOS diode at a fixed current: HG = HM - V_SG(XMHD)
+XMHOT HT G VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1  $ 1 uA tail
+XMHO1 HO HM HT VSS sg13_lv_nmos w=4u l=1u ng=1  $ weak inversion: the tail keeps 0.1 V at ss_cold
+XMHO2 HN HN HT VSS sg13_lv_nmos w=4u l=1u ng=1
+XMHL1 HO HO VDD VDD sg13_lv_pmos w=1u l=1u ng=1
+XMHL2 HN HO VDD VDD sg13_lv_pmos w=1u l=1u ng=1
+XMHD HN HG HG HN sg13_lv_pmos w=23u l=2u ng=1  $ well on its source, as XMH's on HM
+XMHS HG G VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1  $ 60 nA through XMHD
 
 * clamp on CLAMP, half-size dummies on GP, PMOS wells on the bias side
 XMCN GP CLAMP VBPQ VSS sg13_lv_nmos w=2u l=0.13u ng=1
@@ -131,9 +141,11 @@ Cw_sfd sfd VSS 2f
 Cw_VG1 VG1 VSS 5f
 Cw_GN GN VSS 10f
 Cw_GP GP VSS 5f
-Cw_r1 r1 VSS 1f
-Cw_r2 r2 VSS 1f
-Cw_r3 r3 VSS 1f
+Cw_HM HM VSS 5f
+Cw_HG HG VSS 2f
+Cw_HN HN VSS 2f
+Cw_HO HO VSS 2f
+Cw_HT HT VSS 2f
 Cw_ns ns VSS 5f
 Cw_dtop dtop VSS 3f
 Cw_VDIV VDIV VSS 5f

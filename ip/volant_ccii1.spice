@@ -29,16 +29,20 @@ XMCN1 X VBNC SNX VSS sg13_lv_nmos w=25u l=0.3u ng=10  $ X cascode
 XMCN2 Z VBNC SNZ VSS sg13_lv_nmos w=25u l=0.3u ng=10  $ Z cascode
 XCB G QFG cap_cmim w=25.8u l=25.8u
 * C_bat 1 pF, couples the PMOS gate swing
-* R_large: 8 weak PMOS in series, gates on VSS, one N-well on IB
-* (V_SG = VBN tracks |Vth|: about 0.5 Gohm, every corner; see doc)
-XMR1 QFG VSS R1 IB sg13_lv_pmos w=0.15u l=10u ng=1
-XMR2 R1 VSS R2 IB sg13_lv_pmos w=0.15u l=10u ng=1
-XMR3 R2 VSS R3 IB sg13_lv_pmos w=0.15u l=10u ng=1
-XMR4 R3 VSS R4 IB sg13_lv_pmos w=0.15u l=10u ng=1
-XMR5 R4 VSS R5 IB sg13_lv_pmos w=0.15u l=10u ng=1
-XMR6 R5 VSS R6 IB sg13_lv_pmos w=0.15u l=10u ng=1
-XMR7 R6 VSS R7 IB sg13_lv_pmos w=0.15u l=10u ng=1
-XMR8 R7 VSS IB IB sg13_lv_pmos w=0.15u l=10u ng=1
+* holding element: one PMOS from QFG to IB, its gate and well at the mean of its
+* ends, so its current is odd in QFG - IB and the gate does not creep under signal
+XMH QFG HG IB HM sg13_lv_pmos w=4u l=1u ng=1  $ 8e-8 to 1.3e-7 S at every corner, corner under 20 kHz with C_bat
+XMHA QFG HG HM HM sg13_lv_pmos w=0.5u l=1u ng=1  $ two weak halves set HM's DC at the mean
+XMHB IB HG HM HM sg13_lv_pmos w=0.5u l=1u ng=1
+XCH1 QFG HM cap_cmim w=5.77u l=5.77u
+XCH2 HM IB cap_cmim w=5.48u l=5.48u
+* XCH2 is smaller by HM's wire load, so HM sits at the mean at the signal too
+XCHG HM HG cap_cmim w=8.16u l=8.16u  $ HG follows HM above about 1 kHz
+XMHM HM HG HF HM sg13_lv_pmos w=0.15u l=10u ng=1  $ HF: HM without the signal
+XCHF HF IB cap_cmim w=3.65u l=3.65u  $ 20 fF
+XMHF VDD HF HV VSS sg13_lv_nmos w=2.5u l=1u ng=1  $ follower: V_GS tracks VBN, weak inversion
+XMHS HV IB VSS VSS sg13_lv_nmos w=0.5u l=5u ng=1  $ 50 nA, 1/200 of the IB diode
+XMHT HV IB HG VSS sg13_lv_nmos w=0.15u l=10u ng=1  $ HG's DC from HV, about 1 Gohm
 
 * QFG clamp with half-size dummy
 XMCL QFG CLAMP IB VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  $ passes the VBN level
@@ -69,6 +73,10 @@ Cw_G G VSS 10f
 Cw_D1 D1 VSS 5f
 Cw_TAIL TAIL VSS 5f
 Cw_QFG QFG VSS 5f
+Cw_HM HM VSS 5f
+Cw_HG HG VSS 2f
+Cw_HF HF VSS 2f
+Cw_HV HV VSS 2f
 Cw_GM GM VSS 2f
 Cw_DX DX VSS 3f
 Cw_SPX SPX VSS 3f

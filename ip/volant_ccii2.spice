@@ -33,16 +33,20 @@ XMCN1 X VBNC SNX VSS sg13_lv_nmos w=55u l=0.3u ng=22  $ X cascode
 XMCN2 Z VBNC SNZ VSS sg13_lv_nmos w=55u l=0.3u ng=22  $ Z cascode
 XCB G QFG cap_cmim w=51.6u l=51.6u
 * C_bat 4 pF: couples 0.85 of the gate swing to the wider sinks
-* R_large: 8 weak PMOS in series, gates on VSS, one N-well on IB
-* 0.5 um wide: VBN is 45 mV lower now, QFG .op within 2 mV of IB
-XMR1 QFG VSS R1 IB sg13_lv_pmos w=0.5u l=5u ng=1
-XMR2 R1 VSS R2 IB sg13_lv_pmos w=0.5u l=5u ng=1
-XMR3 R2 VSS R3 IB sg13_lv_pmos w=0.5u l=5u ng=1
-XMR4 R3 VSS R4 IB sg13_lv_pmos w=0.5u l=5u ng=1
-XMR5 R4 VSS R5 IB sg13_lv_pmos w=0.5u l=5u ng=1
-XMR6 R5 VSS R6 IB sg13_lv_pmos w=0.5u l=5u ng=1
-XMR7 R6 VSS R7 IB sg13_lv_pmos w=0.5u l=5u ng=1
-XMR8 R7 VSS IB IB sg13_lv_pmos w=0.5u l=5u ng=1
+* holding element: one PMOS from QFG to IB, its gate and well at the mean of its
+* ends, so its current is odd in QFG - IB and the gate does not creep under signal
+XMH QFG HG IB HM sg13_lv_pmos w=10u l=1u ng=1  $ 3e-7 S: more makes its peak current distort the coupling
+XMHA QFG HG HM HM sg13_lv_pmos w=0.5u l=1u ng=1  $ two weak halves set HM's DC at the mean
+XMHB IB HG HM HM sg13_lv_pmos w=0.5u l=1u ng=1
+XCH1 QFG HM cap_cmim w=11.55u l=11.55u  $ 200 fF
+XCH2 HM IB cap_cmim w=11.4u l=11.4u
+* XCH2 is smaller by HM's wire load, so HM sits at the mean at the signal too
+XCHG HM HG cap_cmim w=18.26u l=18.26u  $ 500 fF: HG follows HM above about 1 kHz
+XMHM HM HG HF HM sg13_lv_pmos w=0.15u l=10u ng=1  $ HF: HM without the signal
+XCHF HF IB cap_cmim w=3.65u l=3.65u  $ 20 fF
+XMHF VDD HF HV VSS sg13_lv_nmos w=2.5u l=1u ng=1  $ follower: V_GS tracks VBN, weak inversion
+XMHS HV IB VSS VSS sg13_lv_nmos w=4u l=5u ng=1  $ 60 nA: sets XMH's V_SG, so its conductance
+XMHT HV IB HG VSS sg13_lv_nmos w=0.15u l=10u ng=1  $ HG's DC from HV, about 1 Gohm
 
 * QFG clamp with half-size dummy
 XMCL QFG CLAMP IB VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  $ passes the VBN level
@@ -66,6 +70,10 @@ Cw_G G VSS 10f
 Cw_D1 D1 VSS 5f
 Cw_TAIL TAIL VSS 5f
 Cw_QFG QFG VSS 5f
+Cw_HM HM VSS 5f
+Cw_HG HG VSS 2f
+Cw_HF HF VSS 2f
+Cw_HV HV VSS 2f
 Cw_GM GM VSS 2f
 Cw_SPX SPX VSS 3f
 Cw_SPZ SPZ VSS 3f

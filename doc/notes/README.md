@@ -24,3 +24,4 @@ macro figures come from the sign-off benches.
 | [gated-clock-edge](gated-clock-edge.md) | power-down block, sequencer clock |
 | [wake-timestep](wake-timestep.md) | whole-circuit benches |
 | [ccii2-qfg-cold-wake](ccii2-qfg-cold-wake.md) | CCII2 (open) |
+| [qfg-rectification](qfg-rectification.md) | conveyors, REF buffer |
