@@ -80,7 +80,7 @@ XCB GN GP cap_cmim w=20u l=20u
 * C_bat ~0.6 pF, >10 x the gate of XMP
 * holding element: one PMOS from GP to VBPQ, its gate and well at the mean of its
 * ends, so its current is odd in GP - VBPQ and GP does not creep under signal
-XMH GP HG VBPQ HM sg13_lv_pmos w=0.3u l=2u ng=1  $ 1/77 of XMHD: 1e-7 S at every corner, corner under 30 kHz
+XMH GP HG VBPQ HM sg13_lv_pmos w=0.3u l=2u ng=1  $ 1/77 of XMHD: 1.4e-7 to 2.4e-7 S
 XMHA GP HG HM HM sg13_lv_pmos w=0.15u l=10u ng=1  $ two weak halves set HM's DC at the mean
 XMHB VBPQ HG HM HM sg13_lv_pmos w=0.15u l=10u ng=1
 XCH1 GP HM cap_cmim w=5.77u l=5.77u  $ 50 fF

@@ -3,9 +3,13 @@
 
 * local bias from IB (10 uA in)
 XMB IB IB VSS VSS sg13_lv_nmos w=10u l=0.5u ng=4  $ 10 uA diode, also the QFG bias VBN (2.5 um fingers)
-XMC1 VBPC IB FOOT VSS sg13_lv_nmos w=2.5u l=0.5u ng=1  $ 2.5 uA into the PMOS cascode diode
-XMPC VBPC VBPC VDD VDD sg13_lv_pmos w=0.5u l=3u ng=1  $ long diode: VBPC about VDD - 0.75 V
-XMPC2 VBNC VBPC VDD VDD sg13_lv_pmos w=0.5u l=3u ng=1  $ 2.5 uA copy into the NMOS cascode diode
+XMC1 VBP IB FOOT VSS sg13_lv_nmos w=2.5u l=0.5u ng=1  $ 2.5 uA into the PMOS reference diode
+XMPC VBP VBP VDD VDD sg13_lv_pmos w=0.5u l=3u ng=1  $ long diode, gate of the PMOS copy
+XMPC2 VBNC VBP VDD VDD sg13_lv_pmos w=0.5u l=3u ng=1  $ 2.5 uA copy into the NMOS cascode diode
+* wide-swing PMOS cascode bias: a cascode unit at its peak density under 2.5 uA x 60 kohm
+XMC2 VBPC IB FOOT VSS sg13_lv_nmos w=2.5u l=0.5u ng=1  $ 2.5 uA
+XRPW VDD PW VSS rppd w=0.5u l=115u  $ 60 kohm
+XMPW VBPC VBPC PW VDD sg13_lv_pmos w=0.7u l=0.3u ng=1  $ cascode unit at 3.5 uA/um (70 uA peak), well on VDD
 XMNC VBNC VBNC VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1  $ long diode: VBNC about 0.55 V
 
 * error amplifier: NMOS pair, PMOS mirror load
@@ -47,6 +51,7 @@ XMHT HV IB HG VSS sg13_lv_nmos w=0.15u l=10u ng=1  $ HG's DC from HV, about 1 Go
 * QFG clamp with half-size dummy
 XMCL QFG CLAMP IB VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  $ passes the VBN level
 XMCD QFG CLAMPB QFG VSS sg13_lv_nmos w=0.15u l=0.13u ng=1  $ half-size dummy, cancels injection
+XMCG HG CLAMP HV VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  $ sets XMH's V_SG at wake: XMHT alone takes 0.5 ms
 
 * Miller compensation, G to X
 XRM G GM VSS rsil w=0.5u l=362u  $ nulling resistor 5 kohm; rsil holds it over the corners
@@ -64,6 +69,7 @@ XCD DX REF cap_cmim w=81.6u l=81.6u  $ C_D 10 pF: R_D acts above 11 MHz, no DC p
 XSG G PDB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1  $ PMOS gates to VDD
 XSD1 D1 PDB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1  $ load gates to VDD
 XSPC VBPC PDB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1  $ cascode gates to VDD
+XSPB VBP PDB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1  $ PMOS copy off
 XSNC VBNC PD VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1  $ NMOS cascode gates to VSS
 XSIB IB PD VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1  $ bias diode and QFG to VSS
 XSF FOOT PDB VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4  $ foot switch: opens the tail and bias legs (stack)
@@ -84,6 +90,8 @@ Cw_SPZ SPZ VSS 3f
 Cw_SNX SNX VSS 3f
 Cw_SNZ SNZ VSS 3f
 Cw_VBPC VBPC VSS 5f
+Cw_VBP VBP VSS 5f
+Cw_PW PW VSS 2f
 Cw_VBNC VBNC VSS 5f
 Cw_FOOT FOOT VSS 5f
 .ends volant_ccii1

@@ -3,12 +3,17 @@
 
 * local bias from IB (10 uA in)
 XMB IB IB VSS VSS sg13_lv_nmos w=65u l=0.5u ng=26  $ 10 uA diode, also the QFG bias VBN: sink units (2.5/0.5), 0.38 uA each
-XMC1 VBPC IB FOOT VSS sg13_lv_nmos w=32.5u l=0.5u ng=13  $ 5 uA into the PMOS cascode diode (half the diode)
-XMPC VBPC VBPC VDD VDD sg13_lv_pmos w=1u l=3u ng=1  $ long diode: VBPC about VDD - 0.75 V
-XMPC2 VBNC VBPC VDD VDD sg13_lv_pmos w=1u l=3u ng=1  $ 5 uA copy into the NMOS cascode diode
-XRNC VBNC VBND VSS rppd w=0.5u l=96u  $ 5 uA x R: the sinks' V_DS above the cascodes' V_GS, any corner
+XMC1 VBP IB FOOT VSS sg13_lv_nmos w=32.5u l=0.5u ng=13  $ 5 uA into the PMOS reference diode (half the diode)
+XMPC VBP VBP VDD VDD sg13_lv_pmos w=1u l=3u ng=1  $ long diode, gate of the PMOS copies
+XMPC2 VBNC VBP VDD VDD sg13_lv_pmos w=1u l=3u ng=1  $ 5 uA copy into the NMOS cascode diode
+* wide-swing PMOS cascode bias: a cascode unit at its peak density under 5 uA x 40 kohm,
+* so the main PMOS keep 0.15 V at the 460 uA peak (ss_cold) and the cascodes the rest
+XMC2 VBPC IB FOOT VSS sg13_lv_nmos w=32.5u l=0.5u ng=13  $ 5 uA
+XRPW VDD PW VSS rppd w=0.5u l=77u  $ 40 kohm
+XMPW VBPC VBPC PW VDD sg13_lv_pmos w=1u l=0.3u ng=1  $ cascode unit at 5 uA/um, well on VDD as theirs
+XRNC VBNC VBND VSS rppd w=0.5u l=120u  $ 5 uA x 62 kohm: the sinks' V_DS above the cascodes' V_GS, any corner
 XMNC VBND VBND VSS VSS sg13_lv_nmos w=1u l=0.3u ng=1  $ cascode unit at its 300 uA peak density: VBNC tracks the cascodes' V_GS
-XMPC3 TB VBPC VDD VDD sg13_lv_pmos w=2.2u l=3u ng=1  $ 11 uA copy into the tail diode
+XMPC3 TB VBP VDD VDD sg13_lv_pmos w=2.2u l=3u ng=1  $ 11 uA copy into the tail diode
 XRTB TB VSS VSS rppd w=0.5u l=400u  $ 200 kohm bleed, 1 uA: ff_hot .op converges (fails without)
 XMTD TB TB VSS VSS sg13_lv_nmos w=20u l=0.5u ng=8  $ tail diode (2.5/0.5 units); on VSS, not FOOT: FOOT must not reach TB in sleep
 
@@ -51,6 +56,7 @@ XMHT HV IB HG VSS sg13_lv_nmos w=0.15u l=10u ng=1  $ HG's DC from HV, about 1 Go
 * QFG clamp with half-size dummy
 XMCL QFG CLAMP IB VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  $ passes the VBN level
 XMCD QFG CLAMPB QFG VSS sg13_lv_nmos w=0.15u l=0.13u ng=1  $ half-size dummy, cancels injection
+XMCG HG CLAMP HV VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  $ sets XMH's V_SG at wake: XMHT alone takes 0.5 ms
 
 * Miller compensation, G to X
 XRM G GM VSS rsil w=0.5u l=150u  $ nulling resistor 2.1 kohm; rsil holds it over the corners
@@ -60,6 +66,7 @@ XCM GM X cap_cmim w=52u l=52u  $ Miller capacitor 4 pF: 4 kohm + 1 pF case >= 45
 XSG G PDB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1  $ PMOS gates to VDD
 XSD1 D1 PDB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1  $ load gates to VDD
 XSPC VBPC PDB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1  $ cascode gates to VDD
+XSPB VBP PDB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1  $ PMOS copies off
 XSNC VBNC PD VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1  $ NMOS cascode gates to VSS
 XSIB IB PD VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1  $ bias diode and QFG to VSS
 XSTB TB PD VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1  $ tail diode to VSS
@@ -80,6 +87,8 @@ Cw_SPZ SPZ VSS 3f
 Cw_SNX SNX VSS 3f
 Cw_SNZ SNZ VSS 3f
 Cw_VBPC VBPC VSS 5f
+Cw_VBP VBP VSS 5f
+Cw_PW PW VSS 2f
 Cw_VBNC VBNC VSS 5f
 Cw_TB TB VSS 5f
 Cw_FOOT FOOT VSS 5f

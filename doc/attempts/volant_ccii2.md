@@ -34,3 +34,23 @@ final2 ac: qfg_ccii2_mv 1.83 / 1.14 / 1.22, bw_mhz 15.8 / 13.3 / 20.0.
 supply ff_hot (run on `final`, before the leak fix): sleep_ua 1.23 (whole macro), active_mw 0.93
 (at ff_hot; the row is at tt, not run). Gain under mismatch: not run on final2 (time box); the run
 on `final` was stopped after the nominal and one sample when the sleep leak was found.
+
+## Holding QFG with an odd element
+
+Scratch deck of the element alone: its bias diode fed 10 uA, QFG driven through 4 pF from a
+1 MHz sine of 0.2 V amplitude (0.39 V peak to peak on QFG), and QFG's mean against IB read after
+400 us (ngspice, kit corners). The first circuit's stack of eight PMOS gave -74 mV at tt, -88 mV
+at ss_cold and -73 mV at ff_hot there.
+
+| # | element | QFG mean, tt | kept |
+|---|---|---|---|
+| h1 | the eight-PMOS stack split in two halves with their gates on an NMOS follower from the middle node, wells on the middle node | -25 mV | no: each half is a rectifier of its own, and the middle node, driven by parasitics at 1 MHz, does not sit at the mean |
+| h2 | h1 with equal capacitors from the middle node to both ends | -35 mV | no: the follower's gate on the middle node loads it nonlinearly |
+| h3 | one PMOS across, gate and well on a separate mean node HM (capacitors plus two weak halves), gate from an NMOS follower on HM | -3.5 mV | no |
+| h4 | h3, the follower's gate on a filtered copy of HM, the gate AC-coupled to HM and tied to the follower through 1 Gohm | -1.3 mV (ff_hot -0.8) | step |
+| h5 | h4 with a 4 times stronger follower sink (XMH 3e-7 S) | -5.9 mV; 200 fF/500 fF for the divider and gate capacitors: -2.3 mV | yes |
+| h6 | h5 with XMH 20 um wide and a 16 um sink (8e-7 S) | -4.2 mV | no: in `hold` the held level was -3.7 mV at ff_hot |
+| h7 | h6 with an 8 um sink | held level -2.1 mV at ff_hot in `hold` | no: the `thd` bench gave -39.85 dB at ff_hot (-40.8 dB before), since XMH's peak current distorts the coupling |
+
+The weaker sink of h4 left the gate's recovery at 190 us in the macro, so the quiescent was still
+1.6 uA high (tt) and 2.0 uA (ss_cold) 60 us after the tone; h5 recovers in about 30 us.

@@ -11,9 +11,11 @@ The bias block turns the 10 uA reference pushed into IREF into three 10 uA curre
 **REF buffer.** The buffer sinks the DC that R1 delivers (n times the mixer DC) through a driven NMOS, and sources AC through a PMOS on a quasi-floating gate, as the architecture requires. Its core is a flipped voltage follower:
 
 - XM1, a PMOS with its source and well on REF and its gate on VG1, carries a fixed ~30 uA set by XMNB at its drain GN. Any change of REF turns into a large swing on GN.
-- GN drives the sink XM2 directly, and through C_bat (XCB, 0.6 pF) the gate GP of the source XMP. GP takes its DC from VBPQ through four weak PMOS in series (XMR1 to XMR4, 0.15/10 um, gates on VSS, wells on VBPQ, about 8 Mohm), and XMP is 28 times the bias diode XMPQ, so its quiescent current (~90 uA) covers XM1 and leaves ~50 uA in XM2.
+- GN drives the sink XM2 directly, and through C_bat (XCB, 0.6 pF) the gate GP of the source XMP. GP takes its DC from VBPQ through one PMOS (XMH) whose gate and well sit at the mean of GP and VBPQ, described below, and XMP is 28 times the bias diode XMPQ, so its quiescent current (~90 uA) covers XM1 and leaves ~50 uA in XM2.
 - This local loop has a single high-impedance node (GN), so it crosses near 150 to 190 MHz. The 250 ohm (rsil) + 10 pF snubber on REF (XRS, XCS) gives the REF node a real part above ~65 MHz, so the loop keeps its margin when R1 is off (n = 0) and REF sees only capacitance.
 - A five-transistor NMOS error amplifier compares REF with VDIV and sets VG1 through a 3 uA NMOS follower. VG1 sits between 0.1 V (ss_cold) and 0.37 V (ff_hot), which no NMOS-input amplifier output can reach directly at REF's common mode. Its compensation is 0.6 pF in series with ~80 kohm (XCE, XRZ). Below ~3 MHz it is a slow integrator that fixes REF's DC level; above that the resistor gives a flat gain in phase with XM1, which roughly halves REF's impedance at 15 MHz. XCG (0.5 pF) on VG1 keeps XM1's gate still at the local loop's crossover.
+
+**Holding GP.** XMH (0.3/2 um) connects GP to VBPQ with its N-well on HM, the mean of its two ends, and its gate on HG = HM - V_SG(XMHD). HM is set at the signal by two equal cap_cmim (XCH2 is trimmed smaller for the wire load and the buffer's input, at tt) and at DC by two weak copies of XMH. A five-transistor unity buffer copies HM to HN, and XMHD, a PMOS diode 77 times XMH's W/L with its well on its source, carries a fixed 60 nA from HN to HG. XMH therefore runs at a fixed current density, and its conductance (1.4e-7 to 2.4e-7 S) moves little with the corner. Its current is odd in GP - VBPQ, so a signal on GP does not move GP's mean. The buffer takes 1 uA from the G line. The four weak PMOS with gates on VSS that held GP before rectified the signal (the note on the holding element's rectification).
 
 **Sleep.** PD = 1 shunts IREF to VSS through XMSH (the pin sits at ~3 mV with 10 uA forced in, and nothing on IREF connects to VDD), pulls G, VG1, GN and REF to VSS, and pulls VBP, VBPC, VBPQ and the amplifier's load gate to VDD. The divider and the follower have PMOS switches on PD in their supply paths. The amplifier output E is pulled to VDD rather than VSS: pulled low, the input pair became a leaking NMOS between the pulled-up load and E (50 nA at ff_hot). CLAMP = 1 ties GP to VBPQ through a 2 um CMOS switch with half-size dummies. Both halves are needed, because at ss_cold VBPQ sits mid-supply (0.52 V).
 
@@ -69,6 +71,22 @@ Two corner crossings were run once as well. At ss, 1.14 V and 85 C the impedance
 - REF sits 2 to 7 mV above VDIV (systematic offset of the error amplifier and the load on its output).
 - The first cut's cutoff PMOS (gate at VDD) passed less than the leakage on GP, and `.op` put GP at 0.94 V instead of VBPQ with the clamp open. The weak PMOS stack now holds GP within 0.6 mV of VBPQ at `.op` at every corner (the `ac` bench's qfg_ref_mv), so no bench needs the clamp closed or an inductor to find the operating point.
 - Not run yet: mismatch samples, noise, and the buffer inside the whole macro.
+
+## Repairs after the first circuit
+
+**GP held by an odd element.** The four weak PMOS with gates on VSS that held GP conducted more
+for GP above VBPQ than below it (2.1 times at tt, 12.7 at ss_cold and 1.5 at ff_hot for 0.2 V, the
+stack alone), so under the 300 uA tone GP crept down. XMH and its buffer (above) replace them. The
+element alone gives 1.35, 1.55 and 1.41 for +0.2 V over -0.2 V (static, tt, ss_cold, ff_hot), and
+1.10, 1.05 and 1.22 for 2 us pulses. Its small-signal conductance is 1.8e-7, 1.4e-7 and 2.4e-7 S,
+so GP settles within about 10 us after a step, but its corner with C_bat (0.6 pF at bcs) reaches about 60 kHz at ff_hot, above the 50 kHz the plan allows. A weaker XMH (XMHD 32 um wide, 1.7e-7 S at ff_hot) held GP 7.2 mV low over the tone at ss_cold in the `hold` bench, since the weak halves' own rectification then counts for more against XMH; the halves would have to shrink with it. That is open. These come
+from a scratch deck of the element with its bias diode and the G line fed from ideal sources.
+In the `hold` bench (`signoff sim signoff/volant.toml hold --corner C`, 200 us tone, 300 uA, n = 15)
+GP's mean over the last 20 periods of the tone stood -13.7 mV (tt) and -39.6 mV (ss_cold) off its
+level before the tone, and now stands +1.9 mV, +0.4 mV and -1.1 mV (ff_hot). The specification's
+large resistor is a cutoff PMOS; XMH is a PMOS in weak inversion at a fixed current density, for
+the reasons given in the conveyors' notes. The `loop` bench's pm_reference_deg is 71.1, 78.1 and
+66.6 deg (tt, ss_cold, ff_hot) with the conveyors' repairs as well, against 70.5, 76.4 and 68.0.
 
 ## Integration changes
 

@@ -37,16 +37,106 @@ R_D / (2 pi L) ~ 46 MHz in the outer loop, which Cc 5 pF (crossover down to 9-10
 | EA tail bias | IB diode | own diode from an 11 uA PMOS copy | the IB diode now has sink units |
 | VBNC | 0.56 V | 0.70 (ss_cold), 0.64 (tt), 0.58 V (ff_hot) | CCII2: NMOS diode at the cascode's peak density + 5 uA x 50 kohm: the Z cascode stays saturated at IOUT = VDD/2 - 0.15 V |
 
-R_large is eight PMOS in series (0.15/10 um in CCII1, 0.5/5 um in CCII2), gates on VSS, one
-N-well on VBN. This replaces the cutoff PMOS with its gate at VDD of the first plan, for
-a measured reason: with the gate at VDD the device conducts no channel current, and the 16 fA
-(ss_cold) to 0.8 pA (ff_hot) it passes is gate-overlap tunnelling from VDD, a current and not a
-conductance. The NMOS sinks' gate tunnelling (20 fA each at ss_cold, 2.5 pA at ff_hot) then set the
-`.op` level of QFG 100-140 mV below VBN (first cut, all corners), so every AC bench ran at a wrong
-quiescent current. With the gates on VSS each device sees V_SG = VBN, which tracks the PMOS threshold
-(VBN is the NMOS diode), so the stack's conductance is 1e-9 to 1e-8 S at every corner, far above
-the leakages, and eight in series keep each device within about 20 mV under a 160 mV QFG swing, so
-rectification is slow.
+### The element that holds QFG
+
+QFG takes its DC from IB through one PMOS (XMH) whose gate and N-well sit at the mean of its two
+ends, so its current is odd in QFG - IB and a signal on QFG does not pump charge onto the gate.
+HM is that mean. Two equal cap_cmim (XCH1, XCH2) set it at the signal, with XCH2 smaller by the
+5 fF of wire load that HM carries to VSS, and two weak copies of XMH (XMHA, XMHB) set its DC. The
+gate HG follows HM through XCHG above about 1 kHz. Its DC comes from an NMOS follower (XMHF) on HF,
+a copy of HM without the signal, through XMHT. CLAMP ties HG to the follower (XMCG) while it ties QFG to
+IB, since HG would otherwise wake a supply's worth off and take XMHT's 0.5 ms to return. The follower runs in weak inversion from a sink on IB,
+so XMH's V_SG is VBN less about 80 mV and tracks the PMOS threshold the way VBN tracks the NMOS one.
+XMH then conducts 2.8e-7 to 3.1e-7 S in CCII2 at every corner (7.5e-8 to 1.3e-7 S in CCII1), so
+the gate recovers with about 30 us. A stronger XMH recovers faster but, since its current grows as
+sinh of the voltage, carries so much at the peaks of the swing that it distorts the coupling: with
+8e-7 S the `thd` bench gave -39.8 dB at ff_hot.
+
+The specification names a cutoff PMOS as the large resistor. We keep a PMOS, and it departs from a
+cutoff device in two ways, both measured. A cutoff PMOS pair (gate and well on the common node,
+V_SG = 0) of 0.15/1 um conducts 7.5e-15 S at ss_cold, 5.8e-12 S at tt and 8.3e-10 S at ff_hot, so it
+would have to be about 1,500 times wider to beat the sinks' gate current at ss_cold (1.6 pA, 23 pA at
+tt, 173 pA at ff_hot), which would bring its corner with C_bat near 50 kHz at ff_hot. XMH instead has
+its gate about VBN - 80 mV below its well, so it conducts in weak inversion, and that V_SG follows the
+corner. The first plan's stack of eight PMOS with gates on VSS rectified: a signal on QFG pulled the
+gate down (the note on the holding element's rectification).
+
+| Element alone, current at +0.2 V over -0.2 V | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| CCII2, old stack, static | 239 | 525 | 112 |
+| CCII2, old stack, 2 us pulse | 168 | 355 | 89 |
+| CCII2, XMH, static | 4.3 | 7.0 | 3.5 |
+| CCII2, XMH, 2 us pulse | 12.8 | 16.8 | 8.3 |
+| CCII1, old stack, static / pulse | 67 / 43 | 192 / 114 | 25 / 17 |
+| CCII1, XMH, static / pulse | 2.4 / 25 | 2.7 / 29 | 2.4 / 17 |
+
+These come from a scratch deck of the element alone, with its bias diode fed 10 uA and QFG driven
+from a source against IB (static: a DC sweep; pulse: 2 us at +0.2 V, then 2 us at -0.2 V, current
+read at the end of each). The element is not odd at 0.2 V below its bias: HG must then sit below
+VSS, where XMHT conducts hard and pulls it back, so the current at -0.2 V is 8 to 17 times smaller in
+CCII2. CCII1's QFG swings only 8 mV in operation, and CCII2's swings from -0.18 to +0.13 V. The figure
+that counts is the gate's level under a long tone in the whole macro, the `hold` bench, and
+its figures before and after are under the repairs below.
+
+## Repairs after the first circuit
+
+Every figure below is from `signoff sim signoff/volant.toml BENCH --corner C` on the whole
+macro (schematic), unless it names a scratch deck. "Before" is the first circuit as it landed.
+
+### Gates held by an odd element
+
+The element above replaces the rectifying stacks in both conveyors and in the REF buffer.
+
+| `hold`, 200 us tone, 300 uA peak, n = 15 | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| THD, harmonics 2 to 15, before / after | -34.2 / -42.8 dB | -31.8 / -41.9 | not run / -42.6 |
+| output-branch quiescent before the tone | 22.7 uA | 17.3 | 28.4 |
+| the same 100 us after the tone, before / after | 14.1 / 23.2 uA | 9.6 / 18.0 | not run / 28.6 |
+| CCII2 gate, held level over the last 20 periods, before / after | -35.6 / +0.7 mV | -36.5 / +2.0 | not run / -0.7 |
+| REF gate, held level, before / after | -13.7 / +1.9 mV | -39.6 / +0.4 | not run / -1.1 |
+| CCII1 gate, held level, before / after | -0.3 / 0.0 mV | -0.1 / 0.0 | not run / 0.0 |
+| `thd` THD (harmonics 2 to 5), before / after | -41.1 / -41.2 dB | -38.8 / -39.3 | -40.8 / -40.4 |
+| `ac` qfg_op_error_mv, before / after | 2.2 / 1.5 | 1.9 / 0.6 | 3.9 / 3.8 (the network's gate) |
+
+The `thd` bench reads its four periods 2 to 6 us into the tone, while CCII2's gate still carries
+most of the step it takes when the tone starts (about -14 mV, recovering with about 30 us), which is
+why it gains less than the long tone. The 0.4 dB lost at ff_hot there is the price of XMH's
+strength; the held level under a long tone is what a receive slot sees.
+
+### Wide-swing PMOS cascode bias
+
+VBPC was a long PMOS diode. Its level followed the diode's V_SG, so at ff_hot it sat at 0.32 V and
+CCII2's X and Z cascodes were in triode at idle. VBPC now comes from a unit of the cascode at its
+peak current density (XMPW) under a kit resistor (XRPW) carrying 5 uA, 40 kohm in CCII2 (2.5 uA,
+60 kohm in CCII1). The long diode stays as the gate of the PMOS copies only (VBP). CCII2's VBNC
+offset resistor went from 50 to 62 kohm to give the sinks more V_DS at their peak.
+
+| CCII2 | tt | ss_cold | ff_hot | run |
+|---|---|---|---|---|
+| VBPC at idle, before / after | | 0.259 / 0.311 V | 0.321 / 0.462 V | `ac` operating point, scratch print |
+| X cascode V_SD at idle, before / after | | 148 / 193 mV | 42 / 137 mV | same |
+| Z cascode V_SD at idle, before / after | | 205 / 250 mV | 88 / 202 mV | same |
+| X-to-Z copy, PMOS half at 460 uA, before / after | +0.22 / +0.23 % | +0.18 / +0.23 | +0.27 / +0.22 | scratch DC sweep |
+| X-to-Z copy, NMOS half at 460 uA, before / after | -0.50 / -0.46 % | -0.46 / -0.42 | -0.53 / -0.48 | same |
+| `thd` THD, before / after | -41.2 / -41.7 dB | -39.3 / -39.8 | -40.4 / -41.2 | `thd` |
+| `thd` iq_out_ua, before / after | 22.7 / 23.1 | 17.3 / 17.9 | 28.4 / 28.5 | `thd` |
+
+The scratch DC sweep forces G (or QFG) on CCII2 alone and holds X at REF + 0.11 V and Z at
+VDD/2 + 0.15 V for the PMOS half (REF - 0.11 V and VDD/2 - 0.15 V for the NMOS half), as the
+network's doubled R2 and the load put them at the 460 uA peak. It gives 0.2 to 0.5 % before and
+after; we did not reproduce the 1.6 % reported for the first circuit at ss_cold, so that
+figure's conditions must differ from ours. At ss_cold and the peak the main PMOS keep 0.15 V of
+V_SD (0.19 V before), in triode against about 0.29 V of V_dsat, with the same V_SD on both sides.
+CCII1's cascodes at ff_hot idle went from 131 to 313 mV of V_SD. CCII1's own X-to-Z copy at its
+70 uA peak (X at REF + 20 mV, Z1 at REF + 0.15 V, same scratch sweep) is -1.2, -1.0 and -1.5 % before
+and -1.7, -1.9 and -1.8 % after for the PMOS half (tt, ss_cold, ff_hot), and -1.1 to -1.5 % for the
+NMOS half either way. It lies inside the outer loop. 100 kohm instead of 60 brought the PMOS half back
+to -1.2 to -1.4 %, but its idle copy moved the output DC, and `thd` read iq_out_ua 29.1 uA at ff_hot
+(28.5 with 60 kohm), so 60 kohm stays.
+
+With both repairs, `hold` gives THD -43.6 dB (tt) and -42.7 dB (ss_cold), an output-branch
+quiescent 0.6 uA and 0.8 uA above its level before the tone 100 us after it, and CCII2's gate
+held +1.0 mV and +2.4 mV off its bias over the tone; ff_hot is in the table of the final state.
 
 ## Measured (scratch benches in runs/ccii, ngspice, kit corners; ideal loads around the block)
 
