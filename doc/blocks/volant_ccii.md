@@ -138,6 +138,30 @@ With both repairs, `hold` gives THD -43.6 dB (tt) and -42.7 dB (ss_cold), an out
 quiescent 0.6 uA and 0.8 uA above its level before the tone 100 us after it, and CCII2's gate
 held +1.0 mV and +2.4 mV off its bias over the tone; ff_hot is in the table of the final state.
 
+### State handed back, and what is not repaired
+
+With both repairs (`signoff sim signoff/volant.toml BENCH --corner C`, schematic):
+
+| figure | tt | ss_cold | ff_hot | bench |
+|---|---|---|---|---|
+| hold THD, harmonics 2 to 15 | -43.6 dB | -42.7 | -43.5 | `hold` |
+| hold quiescent before / 100 us after the tone | 23.1 / 23.7 uA | 17.9 / 18.7 | 28.5 / 28.8 | `hold` |
+| hold worst held gate level | 1.9 mV (REF) | 2.4 (CCII2) | 1.1 (REF) | `hold` |
+| thd_db (harmonics 2 to 5) | -41.7 | -39.7 | -41.1 | `thd` |
+| iq_out_ua | 23.1 | 17.9 | 28.5 | `thd` |
+| bw_mhz, n = 15 | 13.5 | 11.6 | 16.2 | `ac` |
+| qfg_op_error_mv | 1.45 | 0.63 | 3.85 (the network's gate) | `ac` |
+| pm outer / ccii1 / ccii2 / reference | 49.2 / 52.3 / 69.4 / 71.1 deg | 47.7 / 52.0 / 83.9 / 78.1 | 49.1 / 49.9 / 63.8 / 66.6 | `loop` |
+
+The `hold` rows at tt come from the run before XMCG was added, which acts only while CLAMP is
+high. The `thd` row stays missed at ss_cold (-39.7 dB against -40).
+
+Not repaired yet: CCII2's ratios set by V_DS (the tail diode and the sinks' copy of the IB diode,
+and the bleed resistor XRTB), the REF buffer's headroom at ss_cold, and CCII2's gate after a cold
+wake-up. The holding element makes the last one show in the `system` bench: the clamp still leaves
+CCII2's gate about 95 mV above IB at ss_cold, and where the first circuit's stack left it there for
+milliseconds, XMH now pulls it back over tens of microseconds, so the output moves after READY.
+
 ## Measured (scratch benches in runs/ccii, ngspice, kit corners; ideal loads around the block)
 
 | figure | tt | ss_cold | ff_hot | deck |

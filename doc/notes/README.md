@@ -25,3 +25,4 @@ macro figures come from the sign-off benches.
 | [wake-timestep](wake-timestep.md) | whole-circuit benches |
 | [ccii2-qfg-cold-wake](ccii2-qfg-cold-wake.md) | CCII2 (open) |
 | [qfg-rectification](qfg-rectification.md) | conveyors, REF buffer |
+| [holding-gate-wake](holding-gate-wake.md) | conveyors |
