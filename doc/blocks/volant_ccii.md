@@ -89,12 +89,12 @@ The element above replaces the rectifying stacks in both conveyors and in the RE
 
 | `hold`, 200 us tone, 300 uA peak, n = 15 | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| THD, harmonics 2 to 15, before / after | -34.2 / -42.8 dB | -31.8 / -41.9 | not run / -42.6 |
+| THD, harmonics 2 to 15, before / after | -34.2 / -42.8 dB | -31.8 / -41.9 | -32.3 / -42.6 |
 | output-branch quiescent before the tone | 22.7 uA | 17.3 | 28.4 |
-| the same 100 us after the tone, before / after | 14.1 / 23.2 uA | 9.6 / 18.0 | not run / 28.6 |
-| CCII2 gate, held level over the last 20 periods, before / after | -35.6 / +0.7 mV | -36.5 / +2.0 | not run / -0.7 |
-| REF gate, held level, before / after | -13.7 / +1.9 mV | -39.6 / +0.4 | not run / -1.1 |
-| CCII1 gate, held level, before / after | -0.3 / 0.0 mV | -0.1 / 0.0 | not run / 0.0 |
+| the same 100 us after the tone, before / after | 14.1 / 23.2 uA | 9.6 / 18.0 | 20.0 / 28.6 |
+| CCII2 gate, held level over the last 20 periods, before / after | -35.6 / +0.7 mV | -36.5 / +2.0 | -31.7 / -0.7 |
+| REF gate, held level, before / after | -13.7 / +1.9 mV | -39.6 / +0.4 | -6.5 / -1.1 |
+| CCII1 gate, held level, before / after | -0.3 / 0.0 mV | -0.1 / 0.0 | -0.6 / 0.0 |
 | `thd` THD (harmonics 2 to 5), before / after | -41.1 / -41.2 dB | -38.8 / -39.3 | -40.8 / -40.4 |
 | `ac` qfg_op_error_mv, before / after | 2.2 / 1.5 | 1.9 / 0.6 | 3.9 / 3.8 (the network's gate) |
 
