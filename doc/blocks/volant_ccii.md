@@ -158,9 +158,20 @@ high. The `thd` row stays missed at ss_cold (-39.7 dB against -40).
 
 Not repaired yet: CCII2's ratios set by V_DS (the tail diode and the sinks' copy of the IB diode,
 and the bleed resistor XRTB), the REF buffer's headroom at ss_cold, and CCII2's gate after a cold
-wake-up. The holding element makes the last one show in the `system` bench: the clamp still leaves
-CCII2's gate about 95 mV above IB at ss_cold, and where the first circuit's stack left it there for
-milliseconds, XMH now pulls it back over tens of microseconds, so the output moves after READY.
+wake-up. `signoff sim signoff/volant.toml system --corner ss_cold` with both repairs gives settle_us 1.18,
+ready_us 2.47, tone_error_db 0.125, tone_thd_db -44.0 and qfg_ready_error_mv 38.1 (65 before, limit
+10), in 19 minutes. CCII2's gate is 94 mV above IB when CLAMP falls, 45 mV at READY, and XMH brings
+it to 4.6 mV by 12 us, where the first circuit's stack left it 65 mV off for about a millisecond.
+The same run before XMCG was added gave 92.8 mV, with READY at 2.47 us before the output settled
+(2.83 us), since XMH was off until its tie restored its gate.
+
+What the record shows of the cause (saved nodes are the gates and their bias levels only):
+while CLAMP is high the gate stays 15 to 50 mV below IB, which through the 0.3/0.13 um switch means
+about 9 uA flowing through it, so C_bat's driven plate is still slewing; IB itself falls from 0.33 V
+to 0.03 V about 1 us after PD falls, since the battery's charge is drawn from the 10 uA that feeds
+IB, and takes CCII2's own bias with it. At the release the gate steps by 140 mV. A clamp onto a
+stiffer copy of VBN than IB, or a release once G has settled, is what we would try next; neither was
+built here.
 
 ## Measured (scratch benches in runs/ccii, ngspice, kit corners; ideal loads around the block)
 
