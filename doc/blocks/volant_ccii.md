@@ -168,7 +168,7 @@ The same run before XMCG was added gave 92.8 mV, with READY at 2.47 us before th
 What the record shows of the cause (saved nodes are the gates and their bias levels only):
 while CLAMP is high the gate stays 15 to 50 mV below IB, which through the 0.3/0.13 um switch means
 about 9 uA flowing through it, so C_bat's driven plate is still slewing; IB itself falls from 0.33 V
-to 0.03 V about 1 us after PD falls, since the battery's charge is drawn from the 10 uA that feeds
+to 0.03 V about 1 us after PD falls. We take it (not shown) that the battery's charge is drawn from the 10 uA that feeds
 IB, and takes CCII2's own bias with it. At the release the gate steps by 140 mV. A clamp onto a
 stiffer copy of VBN than IB, or a release once G has settled, is what we would try next; neither was
 built here.
