@@ -28,3 +28,5 @@ macro figures come from the sign-off benches.
 | [thd-harmonics](thd-harmonics.md) | THD measurement |
 | [wake-reference](wake-reference.md) | whole-circuit benches |
 | [ss-cold-solver-time](ss-cold-solver-time.md) | whole-circuit benches |
+| [qfg-rectification](qfg-rectification.md) | conveyors, REF buffer |
+| [holding-gate-wake](holding-gate-wake.md) | conveyors |
