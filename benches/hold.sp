@@ -13,7 +13,8 @@ Vclk clk_src 0 0
 * the clamp opens 1.06 us after the start, as the sequencer opens it after a wake
 Vclamp clamp_src 0 pwl(0 {vdd} 1.06u {vdd} 1.07u 0)
 Xbclamp clamp_seq clamp_src vbench 0 sg13g2_buf_1
-Xdut vdd 0 vddo iref iin iout vr g0 g1 g2 g3 pd clk clamp_seq clk_gated volant_analog
+Xdut vdd 0 vddo iref iin iout vr g0 g1 g2 g3 pd clk clamp_seq clk_gated
++ iin z1 ref ref x2 x2 x2 volant_analog
 
 .control
 set num_threads=1

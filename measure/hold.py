@@ -11,6 +11,7 @@ import sys
 import numpy as np
 
 from . import spectrum
+from .post import emit, node, qfg_pairs
 from .wrdata import MeasureError, read, vector
 
 TONE_HZ = 1e6
@@ -25,14 +26,9 @@ HARMONICS = 15
 BEFORE = (25e-6, 30e-6)
 HELD = (210e-6, 230e-6)
 AFTER = (320e-6, 330e-6)
-QFG_PAIRS = (("reference", "xbias.gp", "xbias.vbpq"), ("ccii1", "xccii1.qfg", "ib1"),
-             ("ccii2", "xccii2.qfg", "ib2"), ("network", "xnet.cg", "xnet.vg"))
-
-
-def emit(name, value):
-    if not math.isfinite(value):
-        raise MeasureError(f"{name} is not finite")
-    print(f"{name} = {value:.6g}")
+# short names of the gates of the benches' one list, for the printed figures
+QFG_LABELS = {"xbias.gp": "reference", "xccii1.qfg": "ccii1", "xcore.xccii2.qfg": "ccii2",
+              "xcore.xnet.cg": "network"}
 
 
 def window_mean(time, signal, start, stop):
@@ -40,13 +36,6 @@ def window_mean(time, signal, start, stop):
         raise MeasureError(f"record {time[0]:.3g} to {time[-1]:.3g} s misses {start:.3g} to {stop:.3g} s")
     grid = np.linspace(start, stop, 1001)
     return float(np.mean(np.interp(grid, time, signal)))
-
-
-def node(vectors, suffix, path):
-    names = [name for name in vectors if name.endswith(f".{suffix})")]
-    if len(names) != 1:
-        raise MeasureError(f"{path}: node {suffix} found {len(names)} times")
-    return vectors[names[0]]
 
 
 def thd(time, current):
@@ -96,7 +85,8 @@ def figures(path):
     result["thd_db"] = thd_db
     result["peak_ua"] = fundamental * 1e6
     worst = held_worst = 0.0
-    for name, gate, bias in QFG_PAIRS:
+    for gate, bias in qfg_pairs():
+        name = QFG_LABELS.get(gate, gate.replace(".", "_"))
         difference = node(data, gate, path) - node(data, bias, path)
         shift = gate_shift(time, difference)
         held = window_mean(time, difference, *HELD) - window_mean(time, difference, *BEFORE)
