@@ -2,7 +2,7 @@ volant-conveyor gain: gain at 100 kHz and bandwidth at every gain code, VR at bo
 .include $ROOT/ip/volant.spice
 .include $ROOT/benches/fixture.spice
 * top = 1 puts VR at VDD, top = 0 at the low end of its range
-.param n=0 top=1 vr_low=0.61 vr={top*vdd+(1-top)*vr_low}
+.param n=0 top=1 vr_low=0 vr={top*vdd+(1-top)*vr_low}
 
 Iin mid iin dc 0 ac 1
 Vpd pd_src 0 0

@@ -5,7 +5,7 @@ volant-conveyor loop: return ratios of the outer loop, both conveyors and REF, n
 * runs during the wake-up interval.
 .include $ROOT/ip/volant.spice
 .include $ROOT/benches/fixture.spice
-.param n=15 top=1 vr_low=0.61 vr={top*vdd+(1-top)*vr_low} clamp=0 probe=1 mode=0
+.param n=15 top=1 vr_low=0 vr={top*vdd+(1-top)*vr_low} clamp=0 probe=1 mode=0
 
 Iin mid iin dc 0
 Vpd pd_src 0 0

@@ -49,7 +49,7 @@ XRM G GM VSS rsil w=0.5u l=362u  $ nulling resistor 5 kohm; rsil holds it over t
 XCM GM X cap_cmim w=22.4u l=22.4u  $ Miller capacitor 0.75 pF: the damper lowers Z at X; 54 deg tt, 58 ss
 
 * transimpedance RT || Cc, Z to REF
-XRT Z REF VSS rhigh w=0.5u l=150u  $ RT about 490 kohm: loop gain > 60 at 100 kHz
+XRT Z REF VSS rhigh w=0.5u l=300u  $ RT about 980 kohm: gain error at the low end of VR
 XCC Z REF cap_cmim w=57.7u l=57.7u  $ Cc 5 pF: outer crossover 9 MHz at n = 15 under the damper's pole; T(100 kHz) 60
 
 * damper on X: R_D + C_D to REF

@@ -4,32 +4,40 @@
 * bias input
 XMNB IB IB VSS VSS sg13_lv_nmos w=2u l=2u  $ 10 uA diode, keeps IB above 0.35 V at ff
 XMNBS IB PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ sleep pull-down
-XMNT TAIL IB VSS VSS sg13_lv_nmos w=2u l=2u  $ I_TOP = 10 uA, 1:1 copy
+XMNT PB IB VSS VSS sg13_lv_nmos w=2u l=2u  $ 10 uA, 1:1 copy
 
-* VR steering pair
-XMNV STEER VR TAIL VSS sg13_lv_nmos w=10u l=0.5u ng=2  $ weak inversion so TAIL fits under REF at ss
-XMNA DUMP REF TAIL VSS sg13_lv_nmos w=10u l=0.5u ng=2  $ fixed side on REF
-XMPDMP DUMP PD VDD VDD sg13_lv_pmos w=2u l=0.5u  $ opens the dump path in sleep
+* PMOS copies of the bias current, 1.25 uA per 2/2 um finger
+XMPC SD PD VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2  $ source switch, long for leakage
+XMPB PB PB SD VDD sg13_lv_pmos w=16u l=2u ng=8  $ 10 uA diode
+XMNSS PB PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ sleep pull-down
+XMPCT ST PD VDD VDD sg13_lv_pmos w=5u l=0.5u  $ switches scaled with their copies
+XMPT TAILS PB ST VDD sg13_lv_pmos w=10u l=2u ng=5  $ steered share, 6.25 uA
+XMPCF SF PD VDD VDD sg13_lv_pmos w=3u l=0.5u
+XMPF SINKG PB SF VDD sg13_lv_pmos w=6u l=2u ng=3  $ floor, 3.75 uA: R2 at VR_low is 1.63 times R2 at the top
+XMPCL SL PD VDD VDD sg13_lv_pmos w=2u l=0.5u
+XMPL VL PB SL VDD sg13_lv_pmos w=4u l=2u ng=2  $ 2.5 uA into the level resistor
 
-* turn-around to the sink
-XMPC SD PD VDD VDD sg13_lv_pmos w=8u l=0.5u  $ source switch, 10 mV drop, long for leakage
-XMPD STEER STEER SD VDD sg13_lv_pmos w=8u l=2u ng=4  $ 10 uA diode
-XMNSS STEER PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ sleep pull-down
-XMPC2 SM PD VDD VDD sg13_lv_pmos w=6u l=0.5u  $ matches the diode's switch
-XMPM SINKG STEER SM VDD sg13_lv_pmos w=6u l=2u ng=3  $ 3/4 copy, 7.5 uA
-XMND SINKG SINKG SND VSS sg13_lv_nmos w=20u l=1u ng=4  $ low V_dsat sink pair
+* VR against a level from the bias, not from VDD or REF
+XRL2 VL VSS VSS rppd w=0.5u l=192u  $ 100 kohm: V_L = 0.25 V, tracks the degeneration below
+XMPA SINKG VL NA TAILS sg13_lv_pmos w=10u l=0.5u ng=2  $ level side feeds the sink diode
+XMPV VSS VR NV TAILS sg13_lv_pmos w=10u l=0.5u ng=2  $ VR side dumps
+XRSA NA TAILS VSS rppd w=0.5u l=31u  $ 16 kohm each side: linear over V_L +- 0.1 V
+XRSV NV TAILS VSS rppd w=0.5u l=31u
+
+* sink, 3/4 of the sink diode's current
+XMND SINKG SINKG SND VSS sg13_lv_nmos w=20u l=1u ng=4  $ 10 uA at VR top, 3.75 uA at the floor
 XMNDW SND VDD VSS VSS sg13_lv_nmos w=5u l=0.13u  $ copies the boost switch drop
 XMNDS SINKG PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ sleep pull-down
-XMNS VG SINKG SNS VSS sg13_lv_nmos w=20u l=1u ng=4  $ saturated down to ~0.1 V
-XMNSW SNS VDD VSS VSS sg13_lv_nmos w=5u l=0.13u  $ same drop as MNDW
+XMNS VG SINKG SNS VSS sg13_lv_nmos w=15u l=1u ng=3  $ 7.5 uA at VR top
+XMNSW SNS VDD VSS VSS sg13_lv_nmos w=3.75u l=0.13u  $ same drop as MNDW
 
 * replica
 XMPR VG VG REF REF sg13_lv_pmos w=9u l=1.5u ng=1  $ one unit finger, sets the overdrive
 
 * wake boost: a 4x copy of replica and sink joins VG while CLAMP = 1
 XMPRB VGB VGB REF REF sg13_lv_pmos w=36u l=1.5u ng=4  $ 4 replica fingers
-XMNSB VGB SINKG SNB VSS sg13_lv_nmos w=80u l=1u ng=16  $ 4x sink, 30 uA while clamped
-XMNBW SNB CLAMP VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4  $ source switch, 4x the fixed ones
+XMNSB VGB SINKG SNB VSS sg13_lv_nmos w=60u l=1u ng=12  $ 4x sink, 30 uA while clamped
+XMNBW SNB CLAMP VSS VSS sg13_lv_nmos w=15u l=0.13u ng=3  $ source switch, 4x the sink's
 XMBJ VGB CLAMP VG VSS sg13_lv_nmos w=2u l=0.13u  $ joins the copy to VG
 
 * common gate node
@@ -117,11 +125,15 @@ XUD2 REF VDD REF REF sg13_lv_pmos w=36u l=1.5u ng=4  $ end dummy
 * estimated wire load
 Cw_VG VG VSS 10f
 Cw_CG CG VSS 10f
-Cw_TAIL TAIL VSS 3f
-Cw_STEER STEER VSS 3f
+Cw_PB PB VSS 5f
 Cw_SD SD VSS 2f
-Cw_SM SM VSS 2f
-Cw_DUMP DUMP VSS 2f
+Cw_ST ST VSS 2f
+Cw_SF SF VSS 2f
+Cw_SL SL VSS 2f
+Cw_TAILS TAILS VSS 3f
+Cw_VL VL VSS 5f
+Cw_NA NA VSS 2f
+Cw_NV NV VSS 2f
 Cw_SINKG SINKG VSS 3f
 Cw_VGB VGB VSS 5f
 Cw_SND SND VSS 2f
