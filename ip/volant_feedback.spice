@@ -24,21 +24,28 @@ XMPV VSS VR NV TAILS sg13_lv_pmos w=10u l=0.5u ng=2  $ VR side dumps
 XRSA NA TAILS VSS rppd w=0.5u l=31u  $ 16 kohm each side: linear over V_L +- 0.1 V
 XRSV NV TAILS VSS rppd w=0.5u l=31u
 
-* sink, 3/4 of the sink diode's current
+* sink, half the sink diode's current
 XMND SINKG SINKG SND VSS sg13_lv_nmos w=20u l=1u ng=4  $ 10 uA at VR top, 3.75 uA at the floor
-XMNDW SND VDD VSS VSS sg13_lv_nmos w=5u l=0.13u  $ copies the boost switch drop
+XMNDW SND VDD VSS VSS sg13_lv_nmos w=5u l=0.13u  $ copies the sink switch drop
 XMNDS SINKG PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ sleep pull-down
-XMNS VG SINKG SNS VSS sg13_lv_nmos w=15u l=1u ng=3  $ 7.5 uA at VR top
-XMNSW SNS VDD VSS VSS sg13_lv_nmos w=3.75u l=0.13u  $ same drop as MNDW
+XMNS RD SINKG SNS VSS sg13_lv_nmos w=10u l=1u ng=2  $ 5 uA at VR top: R2 near 2.9 kohm at ss_cold for the outer margin
+XMNSW SNS VDD VSS VSS sg13_lv_nmos w=2.5u l=0.13u  $ same drop as MNDW
 
-* replica
-XMPR VG VG REF REF sg13_lv_pmos w=9u l=1.5u ng=1  $ one unit finger, sets the overdrive
+* replica, servoed: its drain sits a follower's V_GS above V_G, so the sink stays saturated
+* even where V_G is a few tens of millivolts above VSS (ss_cold)
+XMPR RD VG REF REF sg13_lv_pmos w=9u l=1.5u ng=1  $ one unit finger, sets the overdrive
+XMPFS FD PD VDD VDD sg13_lv_pmos w=16u l=0.5u ng=2  $ sleep cut for both followers, long for leakage
+XMF FD RD VG VSS sg13_lv_nmos w=5u l=0.5u ng=1  $ follower, weak inversion for a low V_GS
+XCRD RD VSS cap_cmim w=51.6u l=51.6u  $ 4 pF: dominant pole, loop crosses near 3 MHz; MIM for no gate leakage in sleep
+XMNP VG SINKG SNP VSS sg13_lv_nmos w=5u l=1u ng=1  $ follower load, 2.5 uA at VR top
+XMNPW SNP VDD VSS VSS sg13_lv_nmos w=1.25u l=0.13u
 
-* wake boost: a 4x copy of replica and sink joins VG while CLAMP = 1
-XMPRB VGB VGB REF REF sg13_lv_pmos w=36u l=1.5u ng=4  $ 4 replica fingers
-XMNSB VGB SINKG SNB VSS sg13_lv_nmos w=60u l=1u ng=12  $ 4x sink, 30 uA while clamped
-XMNBW SNB CLAMP VSS VSS sg13_lv_nmos w=15u l=0.13u ng=3  $ source switch, 4x the sink's
-XMBJ VGB CLAMP VG VSS sg13_lv_nmos w=2u l=0.13u  $ joins the copy to VG
+* wake boost: while CLAMP = 1 a 12x load slews CG, clamped to VG, and a 12x follower joins
+* so that the follower's V_GS, the replica's V_SD and with them V_G do not move
+XMNB4 VG SINKG SNB VSS sg13_lv_nmos w=60u l=1u ng=12  $ 30 uA while clamped
+XMNBW SNB CLAMP VSS VSS sg13_lv_nmos w=15u l=0.13u ng=3  $ source switch, 12x the load's
+XMPFB FB CLAMPB FD VDD sg13_lv_pmos w=16u l=0.13u ng=2  $ behind the sleep cut: CLAMP is high in sleep
+XMFB FB RD VG VSS sg13_lv_nmos w=60u l=0.5u ng=12  $ 12 follower fingers
 
 * common gate node
 XRL VG CG VSS rhigh w=0.5u l=147u  $ 0.4 Mohm: unit gate leakage drops under 5 mV; 30 kHz corner with the gate node
@@ -135,7 +142,10 @@ Cw_VL VL VSS 5f
 Cw_NA NA VSS 2f
 Cw_NV NV VSS 2f
 Cw_SINKG SINKG VSS 3f
-Cw_VGB VGB VSS 5f
+Cw_RD RD VSS 3f
+Cw_FD FD VSS 2f
+Cw_FB FB VSS 3f
+Cw_SNP SNP VSS 2f
 Cw_SND SND VSS 2f
 Cw_SNS SNS VSS 2f
 Cw_SNB SNB VSS 3f
