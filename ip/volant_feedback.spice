@@ -13,7 +13,7 @@ XMNSS PB PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ sleep pull-down
 XMPCT ST PD VDD VDD sg13_lv_pmos w=5u l=0.5u  $ switches scaled with their copies
 XMPT TAILS PB ST VDD sg13_lv_pmos w=10u l=2u ng=5  $ steered share, 6.25 uA
 XMPCF SF PD VDD VDD sg13_lv_pmos w=3u l=0.5u
-XMPF SINKG PB SF VDD sg13_lv_pmos w=6u l=2u ng=3  $ floor, 3.75 uA: R2 at VR_low is 1.63 times R2 at the top
+XMPF SINKG PB SF VDD sg13_lv_pmos w=6u l=2u ng=3  $ floor, 3.75 uA: R2 at VR = 0 V is 1.6 to 1.7 times its top value
 XMPCL SL PD VDD VDD sg13_lv_pmos w=2u l=0.5u
 XMPL VL PB SL VDD sg13_lv_pmos w=4u l=2u ng=2  $ 2.5 uA into the level resistor
 
@@ -28,7 +28,7 @@ XRSV NV TAILS VSS rppd w=0.5u l=31u
 XMND SINKG SINKG SND VSS sg13_lv_nmos w=20u l=1u ng=4  $ 10 uA at VR top, 3.75 uA at the floor
 XMNDW SND VDD VSS VSS sg13_lv_nmos w=5u l=0.13u  $ copies the sink switch drop
 XMNDS SINKG PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ sleep pull-down
-XMNS RD SINKG SNS VSS sg13_lv_nmos w=10u l=1u ng=2  $ 5 uA at VR top: R2 near 2.9 kohm at ss_cold for the outer margin
+XMNS RD SINKG SNS VSS sg13_lv_nmos w=10u l=1u ng=2  $ 5 uA at VR top: R2 near 2.9 kohm at ss_cold, for the outer margin
 XMNSW SNS VDD VSS VSS sg13_lv_nmos w=2.5u l=0.13u  $ same drop as MNDW
 
 * replica, servoed: its drain sits a follower's V_GS above V_G, so the sink stays saturated
@@ -36,7 +36,7 @@ XMNSW SNS VDD VSS VSS sg13_lv_nmos w=2.5u l=0.13u  $ same drop as MNDW
 XMPR RD VG REF REF sg13_lv_pmos w=9u l=1.5u ng=1  $ one unit finger, sets the overdrive
 XMPFS FD PD VDD VDD sg13_lv_pmos w=16u l=0.5u ng=2  $ sleep cut for both followers, long for leakage
 XMF FD RD VG VSS sg13_lv_nmos w=5u l=0.5u ng=1  $ follower, weak inversion for a low V_GS
-XCRD RD VSS cap_cmim w=51.6u l=51.6u  $ 4 pF: dominant pole, loop crosses near 3 MHz; MIM for no gate leakage in sleep
+XCRD RD VSS cap_cmim w=51.6u l=51.6u  $ 4 pF MIM: dominant pole near 3 MHz, no gate leakage
 XMNP VG SINKG SNP VSS sg13_lv_nmos w=5u l=1u ng=1  $ follower load, 2.5 uA at VR top
 XMNPW SNP VDD VSS VSS sg13_lv_nmos w=1.25u l=0.13u
 

@@ -6,15 +6,25 @@ The feedback network sets the current gain 1 + n and, through R2, the closed-loo
 
 Sixteen identical PMOS units (W/L = 36/1.5 um, four fingers) sit in one N-well at REF. Unit 0 is R2 from X1 to X2. Units 1 to 15 form R1 from X2 to REF in binary groups of 1, 2, 4 and 8. A group that is on has its gate line on the common gate node CG, and a group that is off has its gate line on VDD. Each unit therefore sees the same source, drain, gate and well voltages as R2, so R2/R1 = n holds even where the units are not linear. Two off units at REF are the end dummies.
 
-The gate driver sets the units' overdrive with a current, not with VDD or a threshold. IB (10 uA into the pin) feeds an NMOS diode, and a copy of it is the tail of an NMOS pair with VR on one gate and REF on the other. The VR side feeds a PMOS diode, a 3/4 copy of which feeds the sink diode, so the sink draws 7.5 uA from the replica when VR is well above REF. The replica is one unit finger (9/1.5 um), diode-connected with its source and well on REF, so its V_SG is the units' V_SG at the same current density as a quarter unit. As VR falls through REF the pair steers the current to the dump and R2 rises. At VR = VDD all of the tail current reaches the sink at every corner, and R2 at n = 15 stays at 2.96 to 3.00 kohm over the three corners because the overdrive tracks the mobility.
+The gate driver sets the units' overdrive with a current, not with VDD or a threshold. IB (10 uA into the pin) feeds an NMOS diode, and a copy of it feeds a PMOS diode whose copies make three currents: a floor of 3.75 uA straight into the sink diode, 6.25 uA for the tail of a steering pair, and 2.5 uA into a 100 kohm rppd resistor, which makes the level V_L = 0.25 V. The pair is PMOS with 16 kohm of rppd degeneration on each side, VR on one gate and V_L on the other. Its V_L side feeds the sink diode, and its VR side dumps to VSS. With VR well above V_L the whole tail reaches the sink diode (10 uA), and with VR near VSS only the floor does (3.75 uA). The sink draws half of the sink diode's current from the replica, 5 uA at the top and 1.875 uA at the floor.
 
-CG takes its DC from V_G through a 0.4 Mohm rhigh resistor (2 Mohm in the block benches below). Its AC comes from the units' own channels and from one coupling device per unit (a PMOS of 14.2/1.5 um with source and drain on X2, in the same well) on every gate line. With the well fixed at REF, the triode current is I = beta (V_ov v + a v^2 - (m/2) v^2) for a gate that moves by a v, where m (about 1.2) is the slope factor. Holding the gate at the channel midpoint (a = 0.5) leaves the body-effect term, which we measured at -32 dB HD2 at 75 mV. The gate must move by a = m/2, about 0.61 of the X2 swing. Because the coupling device is one per unit and rides on the same line, a is the same at every n (0.607 to 0.608 at n = 15 in all three corners), and since it is gate oxide like the units it tracks them over process, which MIM capacitors did not.
+Because V_L and the degeneration are the same resistor type and carry copies of one bias current, the steering window does not move with VDD or REF, and the low end of VR is set by a current ratio. R2 at VR = 0 V is 1.63 to 1.72 times R2 at the top at every corner, and at VR = 0.6 V and above R2 is within 0.3 % of its top value. VR's range is 0 V to VDD. Between 0.1 and 0.45 V R2 falls nearly linearly with VR.
 
-When CLAMP = 1, an NMOS switch with half-size dummies ties CG to V_G. During the clamp a 4x copy of the replica and sink joins V_G, so V_G and the 12 pF of CG settle from either side in about 0.4 us. The copy's sink is gated at its source, and the main sink and the sink diode have matching always-on source switches so that the copy runs at the same current density. When CLAMP falls the copy drops out.
+| VR (V) | 0 | 0.12 | 0.24 | 0.36 | 0.48 | 0.60 |
+|---|---|---|---|---|---|---|
+| R2 at tt, n = 15 (ohm) | 5236 | 4576 | 3910 | 3454 | 3190 | 3124 |
+| R2 at ss_cold | 5022 | 4460 | 3747 | 3264 | 2985 | 2930 |
+| R2 at ff_hot | 5257 | 4574 | 3953 | 3530 | 3292 | 3229 |
+
+The replica is one unit finger (9/1.5 um) with its source and well on REF, so its V_SG is the units' V_SG at the current density of a quarter unit. It is not diode-connected. Its drain RD is a node of its own, and an NMOS follower (5/0.5 um, 2.5 uA) from RD drives V_G. The loop sets V_G so that the replica carries exactly the sink's current, and a 4 pF MIM capacitor on RD is its dominant pole (about 3 MHz). RD sits a follower's V_GS above V_G, so the sink keeps about 0.41 V of V_DS even where V_G is 77 mV (ss_cold, VR top). A diode-connected replica would have put the sink on V_G itself, in triode at ss_cold. Since the replica works at a V_SD of 0.21 to 0.26 V instead of its V_SG, its channel-length modulation is part of the calibration, and the follower's current density is therefore kept the same in every mode.
+
+CG takes its DC from V_G through a 0.4 Mohm rhigh resistor. Its AC comes from the units' own channels and from one coupling device per unit (a PMOS of 14.2/1.5 um with source and drain on X2, in the same well) on every gate line. With the well fixed at REF, the triode current is I = beta (V_ov v + a v^2 - (m/2) v^2) for a gate that moves by a v, where m (about 1.2) is the slope factor. Holding the gate at the channel midpoint (a = 0.5) leaves the body-effect term, which we measured at -32 dB HD2 at 75 mV. The gate must move by a = m/2, about 0.61 of the X2 swing. Because the coupling device is one per unit and rides on the same line, a is the same at every n (0.607 to 0.608 at n = 15 in all three corners), and since it is gate oxide like the units it tracks them over process, which MIM capacitors did not.
+
+When CLAMP = 1, an NMOS switch with half-size dummies ties CG to V_G. During the clamp a load of twelve times the follower's (30 uA) slews V_G and the 12 pF of CG, and a follower twelve times larger joins the first, so that the follower's V_GS, the replica's V_SD and with them V_G are the same as after the clamp. V_G is within 0.05 % of its final level 0.7 us after PD falls, and CG at the clamp's release within 0.07 mV of it. When CLAMP falls the boost drops out, and V_G is back within 1 mV 0.2 us later.
 
 ## Sleep
 
-PD = 1 opens the PMOS source switches of the turn-around diode and its copy and the dump path, and pulls IB, the PMOS diode gate and the sink gate to VSS. The gain decode (NOR with PD, then an inverter) forces every gate line onto CG in sleep, so no line sits at VDD behind an off NMOS. V_G has no pull-down and rests on the replica diode, so it follows REF. If REF is still driven in sleep it then draws only the off sinks' leakage (1.05 uA at ff_hot) instead of the replica's full current. The only NMOS left off between VDD and VSS are the four decode inverters (0.3/0.13 um, chosen because at ff_hot they leak 0.5 nA against 4.7 nA for 0.15/2 um).
+PD = 1 opens the PMOS source switches of the PMOS diode, of its three copies and of the two followers, and pulls IB, the PMOS diode gate and the sink gate to VSS. The boost follower sits behind the followers' sleep switch, because CLAMP is high in sleep. The gain decode (NOR with PD, then an inverter) forces every gate line onto CG in sleep, so no line sits at VDD behind an off NMOS. The only NMOS left off between VDD and VSS are the four decode inverters (0.3/0.13 um, chosen because at ff_hot they leak 0.5 nA against 4.7 nA for 0.15/2 um). At ff_hot with REF held at 0.69 V in a block deck, the network draws 18 nA from VDD, 169 nA from REF and 0.1 nA from VR, and V_G rests at 4 mV.
 
 ## Ports
 
@@ -24,7 +34,7 @@ PD = 1 opens the PMOS source switches of the turn-around diode and its copy and 
 | X1 | REF (virtual ground) | R2 end at CCII1's X |
 | X2 | REF +- 150 mV, plus DC up to 160 uA x R1//R2 | driven by CCII2's X |
 | REF | 0.63 to 0.69 V | R1 return, N-well, replica source |
-| VR | VR_low = 0.61 V to VDD | bandwidth tuning |
+| VR | 0 V to VDD | bandwidth tuning; R2 is at its top value from 0.6 V up |
 | G0..G3 | CMOS | gain code, n = binary value |
 | IB | 0.43 to 0.52 V | 10 uA into the pin from the bias block |
 | PD, CLAMP, CLAMPB | CMOS | sleep and clamp |
@@ -34,64 +44,118 @@ PD = 1 opens the PMOS source switches of the turn-around diode and its copy and 
 
 | Device | Size | Reason |
 |---|---|---|
-| unit | 36/1.5 um, 54 um2 | 2.2 mV um / sqrt(54 um2) = 0.30 mV, which is 0.5 % of a 60 mV overdrive (1.5 % at 3 sigma) |
+| unit | 36/1.5 um, 54 um2 | 2.2 mV um / sqrt(54 um2) = 0.30 mV, 0.4 % of the 80 mV overdrive at the low end of VR |
 | coupling device | 14.2/1.5 um | gate at 0.607 of X2 at n = 15 |
-| replica | 9/1.5 um | one unit finger at 7.5 uA gives 0.12 V overdrive at ss_cold |
-| sink pair | 20/1 um | weak inversion, so that it saturates near 0.1 V |
-| steering pair | 10/0.5 um | weak inversion, so that TAIL stays 60 mV above V_dsat at ss_cold and VR_low |
-| rhigh | 0.5/147 um, 0.4 Mohm | gate leakage drops under 5 mV at ff_hot; 2 Mohm left 17.7 mV |
+| replica | 9/1.5 um | one unit finger |
+| bias copies | 2/2 um fingers, 1.25 uA each | floor 3 fingers, tail 5, level 2 |
+| steering pair | 10/0.5 um, 16 kohm each side | weak inversion, degenerated over V_L +- 0.1 V; the tail keeps 0.24 V at ss_cold |
+| V_L resistor | rppd 0.5/192 um, 100 kohm | 0.25 V; the tail still fits under VDD at 1.14 V with VR at the top |
+| sink diode, sink | 5/1 um fingers, 4 and 2 | 5 uA at the top puts R2 near 2.9 kohm at ss_cold |
+| follower | 5/0.5 um, weak inversion | low V_GS keeps the replica saturated at ss_cold |
+| RD capacitor | cap_cmim 51.6 um, 4 pF | dominant pole of the servo; MIM so that no gate current flows in sleep |
+| rhigh | 0.5/147 um, 0.4 Mohm | gate leakage drops under 5 mV at ff_hot |
 
 A unit's gate capacitance is 0.55 pF (Cgs = Cgd = 0.26 pF, tt, VR top), and a coupling device adds 0.22 pF, so CG carries 12.3 pF at n = 15.
 
 ## Results
 
-All figures below are from ngspice block benches on the schematic with estimated wire loads. X1 is held at REF by a 0 V source, and X2 is driven by a source. IB comes from an ideal 10 uA source, and REF from a source (with 25 ohm in the wake bench). Benches: `op`, `vr` (DC sweep of VR), `ratio` (AC, all 16 codes), `capx1`, `hd2` (1 MHz transient, FFT over three periods), `sleep`, `wake`, `mc` (20 seeded mismatch samples).
+### Gate driver
 
-| Figure | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|
-| R2 at VR = VDD, n = 0 / n = 15 | 2843 / 2964 ohm | 2911 / 2982 ohm | 2741 / 2999 ohm | ratio |
-| R2 at VR = 0.61 V, n = 0 / n = 15 | 8640 / 8892 ohm | 6982 / 7109 ohm | 9510 / 10435 ohm | ratio |
-| unit overdrive g / (dg/dV_SG), VR top, n = 15 | 0.151 V | 0.119 V | 0.173 V | op |
-| V_G, VR top | 0.151 V | 0.079 V | 0.234 V | op |
-| sink current, V_DS against V_dsat | 7.07 uA, 151 / 118 mV | 5.58 uA, 78 / 93 mV (triode) | 8.55 uA, 233 / 140 mV | op |
-| VR where overdrive reaches 60 mV | 0.59 V | 0.61 V | 0.57 V | vr |
-| R2(VDD) / R2(0.61 V), n = 15 | 0.33 | 0.42 | 0.29 | vr |
-| DC ratio error, n = 1..15, both VR ends, nominal | under 0.001 % | under 0.001 % | under 0.014 % | ratio |
-| I_X2/I_X1 against 1 + n at 100 kHz, worst n, VR top / VR_low | 0.04 % / 0.08 % | 0.03 % / 0.07 % | 0.04 % / 0.09 % | ratio |
-| I_X2/I_X1 at 10 MHz, VR top, n = 0 / 15 | +1.2 %, 7.4 deg / +0.06 %, 1.3 deg | +1.2 %, 7.6 deg / +0.05 %, 1.3 deg | +1.2 %, 7.2 deg / +0.07 %, 1.4 deg | ratio |
-| capacitance on X2, n = 0 / 15 (1 MHz) | 0.80 / 3.01 pF | 0.79 / 2.93 pF | 0.80 / 3.09 pF | ratio |
-| capacitance on X1, n = 0 / 15 | 0.14 / 0.22 pF | 0.14 / 0.22 pF | 0.15 / 0.23 pF | capx1 |
-| HD2 of I_X2, n = 15, 75 mV at 1 MHz, VR top | -58.4 dB | -48.5 dB | -51.9 dB | hd2 |
-| HD3 of the same | -48.4 dB | -43.8 dB | -51.0 dB | hd2 |
-| quiescent (VDD + REF, IB excluded) | 18.1 + 7.1 uA | | | op |
-| sleep, VDD / VR pin / PD pin | | | 14.6 / 18.2 / 0.3 nA | sleep |
-| V_G error 0.8 us after PD falls, n = 15 | -0.42 % | -0.60 % | -0.33 % | wake |
-| CG at clamp release minus final V_G | -0.63 mV | -0.47 mV | -0.76 mV | wake |
+These figures are from block decks on the schematic with estimated wire loads, outside `benches/`: the network alone, X1 held at REF and X2 at REF + 1 mV by sources, IB from an ideal 10 uA source, REF from a source at 0.66 V (tt), 0.627 V (ss_cold) and 0.69 V (ff_hot). R2 is the 1 mV over the current into X1, at DC. The wake deck lets PD fall with REF already at its level and holds CLAMP for 1.06 us. The overdrive and I_max are square-law estimates from the replica's current (V_ov = 8 I_T R2 and I_max = 2 V_ov / R2 = 16 I_T, with a unit four times the replica), not simulated.
 
-At 10 MHz the ratio I_X2/I_X1 includes the current that charges the network's capacitance on X2, which CCII2 mirrors to the output like the resistive current. At VR_low and n = 0 it reaches 6 to 10 % and 17 to 23 deg, which the outer loop sees as a zero near 1/(2 pi R2 C_X2).
-
-Under mismatch (`mc`, 20 seeded samples of the kit's mismatch models, R2/R1 against n) the standard deviation of the ratio error is as follows. R2/R1 at n = 15 is set mostly by the single R2 unit, so it shows the unit's own spread.
-
-| Case | n = 1 | n = 15 | worst sample, any n |
+| Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| tt, VR = VDD | 0.30 % | 0.22 % | 0.65 % |
-| tt, VR = 0.61 V (overdrive 71 mV) | 0.68 % | 0.53 % | 1.59 % |
-| ss_cold, VR = VDD | 0.33 % | 0.22 % | 0.92 % |
-| ss_cold, VR = 0.61 V (overdrive 64 mV) | 0.75 % | 0.53 % | 1.54 % |
+| R2 at VR top, n = 0 / n = 15 | 3095 / 3121 ohm | 2915 / 2929 ohm | 3165 / 3224 ohm |
+| R2 at VR = 0 V, n = 0 / n = 15 | 5201 / 5236 ohm | 5001 / 5022 ohm | 5165 / 5257 ohm |
+| tuning ratio R2(0 V) / R2(top), n = 15 | 1.68 | 1.71 | 1.63 |
+| V_G, VR top / VR = 0 V | 165 / 228 mV | 77 / 130 mV | 261 / 328 mV |
+| RD (the sink's V_DS, less a few mV), VR top / VR = 0 V | 418 / 458 mV | 413 / 450 mV | 437 / 480 mV |
+| replica current, VR top / VR = 0 V | 5 / 1.875 uA | same, set by the mirrors | same |
+| overdrive estimate, VR top / VR = 0 V | 125 / 79 mV | 117 / 75 mV | 129 / 79 mV |
+| I_max estimate, VR top / VR = 0 V | 80 / 30 uA | 80 / 30 uA | 80 / 30 uA |
+| V_G error 0.7 us after PD falls, n = 15 | -0.03 % | -0.05 % | -0.04 % |
+| CG at clamp release minus final V_G | -0.03 mV | -0.02 mV | -0.07 mV |
+| V_G within 1 mV after the release | 0.19 us | 0.20 us | 0.18 us |
+| sleep, VDD / REF (held) / VR pin | | | 18 / 169 / 0.1 nA |
 
-Other cases from `hd2` at tt, n = 15: with 35 mV of DC on X2 (the mixer DC at n = 15) HD2 is -39.9 dB, because the DC bias splits the channel capacitance unevenly and a rises to 0.643. At n = 0 with 66 mV (the largest input swing) it is -38 dB, and at n = 1 -43 dB, because the 2 Mohm resistor is no longer small against the few picofarads on CG at 1 MHz. At ss_cold with 150 mV HD2 is -45.8 dB and HD3 -29.9 dB. At VR_low with 75 mV the units are close to saturation (HD2 -34 dB, HD3 -36 dB), so the full output swing needs VR near the top.
+The R2 unit carries the input current. At n = 15 a 300 uA output peak is 18.75 uA in R2, and the mixer's DC (up to 20 uA drawn from IIN) adds to it, 38.75 uA in all. At VR top I_max is twice that. At VR = 0 V it covers the full swing with up to about 11 uA of mixer DC, so the datasheet must state a reduced output swing at the low end of VR.
+
+### Units and coupling
+
+The units and their coupling devices are unchanged from the first gate driver, and these figures were measured with it (R2 at the low end of VR was then 7 to 10 kohm). They were not rerun with the present driver.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| DC ratio error, n = 1..15, both VR ends, nominal | under 0.001 % | under 0.001 % | under 0.014 % |
+| capacitance on X2, n = 0 / 15 (1 MHz) | 0.80 / 3.01 pF | 0.79 / 2.93 pF | 0.80 / 3.09 pF |
+| capacitance on X1, n = 0 / 15 | 0.14 / 0.22 pF | 0.14 / 0.22 pF | 0.15 / 0.23 pF |
+| HD2 of I_X2, n = 15, 75 mV at 1 MHz, VR top | -58.4 dB | -48.5 dB | -51.9 dB |
+| HD3 of the same | -48.4 dB | -43.8 dB | -51.0 dB |
+| R2/R1 spread at n = 15 over 20 mismatch samples, VR top / VR low | 0.22 / 0.53 % | 0.22 / 0.53 % | |
+
+### In the macro
+
+From `signoff sim signoff/volant.toml BENCH --corner C --samples 0` on the schematic, before this driver (the sign-off record of the first circuit) and after it. The low end of VR is now 0 V in the `gain` and `loop` benches (`vr_low`, 0.61 V before).
+
+| Figure | tt before / after | ss_cold before / after | ff_hot before / after |
+|---|---|---|---|
+| gain: gain_error_db (worst: n = 15, VR low) | 0.327 / 0.164 | 0.188 / 0.114 | 0.493 / 0.207 |
+| gain: bw_ratio | 2.585 / 2.701 | 2.761 / 2.769 | 2.289 / 2.469 |
+| gain: bw_min_mhz / bw_max_mhz | 12.99 / 33.57, now 12.51 / 33.79 | 11.31 / 31.2, now 11.25 / 31.16 | 15.89 / 36.4, now 14.90 / 36.79 |
+| gain: n = 15 bandwidth, VR low over VR top | 0.33, now 0.69 | now 0.73 | now 0.75 |
+| ac: bw_mhz | 12.99 / 12.52 | 11.31 / 11.26 | 15.89 / 14.92 |
+| ac: qfg_op_error_mv (qfg_network_mv) | now 2.22 (1.29) | now 1.92 (0.63) | now 3.27 (3.27) |
+| loop: pm_outer_deg | 49.5 / 52.1 | 47.8 / 47.8 | 50.4 / 54.7 |
+| loop: pm_ccii1_deg | 53.8 / 53.2 | 53.5 / 53.5 | 51.5 / 50.3 |
+| loop: pm_ccii2_deg | 71.4 / 69.6 | 83.9 / 83.9 | 69.8 / 67.2 |
+| loop: pm_reference_deg | 70.5 / 70.8 | 76.4 / 76.7 | 68.0 / 68.2 |
+| loop: pm_vr_low_deg | 48.2 / 50.2 | now 50.6 | now 47.2 |
+| loop: pm_ccii2_clamp_deg | 92.5 / 91.4 | now 91.9 | now 89.3 |
+| thd: thd_db / hd2_db (thd_dc_db) | | -38.84 / -38.77, hd2 -48.5 (-43.8) | |
+
+The gain error falls with R2 at the low end of VR (5.0 to 5.3 kohm instead of 7.1 to 10.4 kohm) and with RT at about 980 kohm (490 kohm before) on CCII1's Z. Doubling RT alone took the error at tt from 0.327 to 0.242 dB. MISMATCH_ROW
+
+The bandwidth ratio is not repaired. It is set at n = 0 by a zero of CCII2's own current transfer, not by the network (the note "A larger R2 widens the bandwidth ratio"), and R2 near 2.9 kohm is the best the network found for it.
+
+## Review of the revised plan
+
+| Finding | Answer here |
+|---|---|
+| FC5, VR steered against REF | repaired: bias-derived level, degenerated pair, floor; tuning ratio 1.63 to 1.72 at every corner; sink V_DS about 0.41 V |
+| FC4, bandwidth ratio | open: 2.47 to 2.77; the cause found is a zero of CCII2's X-to-Z transfer at (1 + n) / (2 pi R2 C_X), C_X about 7 pF |
+| RC1, gain error scales with R2 / Z_T0 | answered in part: R2 is not doubled, RT doubled; Z1's own output resistance (estimated at about 0.8 Mohm at tt from the change of the error with RT) is CCII1's and not raised |
+| RC2, Cc from the worst crossing | Cc stays 5 pF with R2 unchanged; the n = 15 bandwidth at ss_cold is 11.26 MHz; ss_hot was not run |
+| RC3, I_max halves with R2 doubled | answered: R2 stays near 2.9 kohm; I_max about 80 uA at VR top and 30 uA at VR = 0 V against 18.75 uA (38.75 uA with the mixer DC) |
+| RC4, body effect with the well at REF | answered by the unequal gate coupling already in place (a = 0.607); the well is not bootstrapped; HD2 not rerun |
+| RC5, sink out of saturation at ss_cold | repaired: servoed replica, sink V_DS 0.41 V at every corner |
+| RC6, gate node slew and wake-up | CG stays 12 pF; the 30 uA boost settles V_G within 0.05 % by 0.8 us; V_G sleeps at about 4 mV with REF held; the system bench was not rerun |
+| RC7, one tuning range | R2 ratio 1.63 to 1.72, n = 15 bandwidth ratio 0.69 to 0.75; this is less than the plan's goal of a half, chosen for the gain error at 0 V and for I_max |
+| RC8, CCII2's margin at n = 0 | loop bench rerun: pm_ccii2_deg 67.2 to 83.9 deg; 59.2 deg at n = 0 with VR low (tt and ff_hot) |
 
 ## Not met or open
 
-- Network HD2 under -55 dB is met at tt only (-58.4 dB). The optimum a = m/2 moves with temperature (about 0.60 at ss_cold, 0.615 at ff_hot) while a is fixed by geometry at 0.607, which leaves -48.5 dB at ss_cold and -51.9 dB at ff_hot. The outer loop suppresses this further; a trimmable or temperature-tracking coupling ratio is the next step.
-- Gate leakage of the units (about 0.35 nA per unit at ff_hot) flows through the 2 Mohm resistor, so CG sits above V_G by 6.9 mV at tt and 17.4 mV at ff_hot at n = 15, and by much less at n = 0. R2 therefore rises with n by 4 % at tt and 9 % at ff_hot, and after the clamp is released CG drifts to this level with a time constant of about 25 us. The gain does not move, since every unit shares CG. The 10 mV rule for quasi-floating gates is missed at ff_hot.
-- V_G at ss_cold is 79 mV, and the sink is just out of saturation (V_DS 78 mV against V_dsat 93 mV). The overdrive at VR top is still 0.119 V.
-- At VR_low a unit's spread is about 1.6 % at 3 sigma (0.53 % from 20 samples at n = 15), at the 1.5 % target within the sampling error of 20 samples. R2/R1 at n = 1 holds two such units and reaches 2.2 % at 3 sigma.
-- A gain change while awake shifts CG by the charge of the gate lines that move, and CG recovers through the resistor (tens of microseconds). The code should change in sleep or under CLAMP.
-- VR tunes R2 over about 0.6 to 0.8 V, and above that R2 is flat. The range follows REF, since REF is the fixed side of the pair.
-- If REF is held during sleep, REF leaks 1.05 uA at ff_hot through the off sinks.
+- The bandwidth ratio, 2.47 to 2.77 against 1.8 (see above).
+- Network HD2 under -55 dB was met at tt only with the first driver (-58.4 dB). The optimum a = m/2 moves with temperature (about 0.60 at ss_cold, 0.615 at ff_hot) while a is fixed by geometry at 0.607, which left -48.5 dB at ss_cold and -51.9 dB at ff_hot.
+- Gate leakage of the units (about 0.35 nA per unit at ff_hot) flows through the 0.4 Mohm resistor, so CG sits above V_G by up to 3.3 mV at ff_hot (`ac` bench), and after the clamp is released CG drifts to this level with a time constant of about 5 us. The gain does not move, since every unit shares CG.
+- At the low end of VR the output swing at n = 15 is limited by I_max (about 30 uA in R2) once the mixer DC passes about 11 uA.
+- A gain change while awake shifts CG by the charge of the gate lines that move, and CG recovers through the resistor. The code should change in sleep or under CLAMP.
+- If REF is held during sleep, REF draws 169 nA at ff_hot through the off sinks.
 
-Not run yet: the network inside the loop with the conveyors, the crossing corners (slow and hot, fast and cold at low supply), mismatch at ff_hot, noise, and any extracted layout. The block benches are scratch decks outside `benches/`.
+Not run: the `system`, `startup` and `supply` benches with this driver, THD at tt and ff_hot, the crossing corners (slow and hot, fast and cold at low supply), noise, and any extracted layout.
+
+## Attempts
+
+All at tt with the `gain` bench unless named, VR top, RT 980 kohm, first gate driver.
+
+| Change | n = 0 peak / bandwidth | n = 15 peak / bandwidth | bw_ratio |
+|---|---|---|---|
+| units and coupling at L = 3 um, replica 18/3 um, Cc 2.5 pF | 11.8 dB / 61.4 MHz | 1.8 dB / 22.0 MHz | 2.79 |
+| units at half the width (18/1.5 um), Cc 3.5 pF | 6.8 dB / 41.8 MHz | 0.15 dB / 13.1 MHz | 3.19 |
+| the same, Cc 3.0 pF | 8.6 dB / 46.0 MHz | 0.6 dB / 16.3 MHz | 2.83 |
+| units at 1.5 times the width, Cc 5.85 pF | 6.2 dB / 30.5 MHz | 3.3 dB / 12.6 MHz | 2.42 |
+| units at twice the width, Cc 6.2 pF / 5 pF | 7.4 / 11.1 dB, 29.8 / 34.2 MHz | 4.6 / 6.1 dB, 12.6 / 14.6 MHz | 2.37 / 2.35 |
+| Cc 4 pF / 6 pF | 8.7 / 3.7 dB, 38.5 / 29.7 MHz | 3.0 / 1.1 dB, 15.9 / 10.9 MHz | 2.43 / 2.74 |
+| servoed driver with the sink at 6 uA (R2 2.63 kohm at ss_cold) | | | loop at ss_cold: pm_outer_deg 44.6, kept at 5 uA |
 
 ## Design failures
 
@@ -105,6 +169,10 @@ Not run yet: the network inside the loop with the conveyors, the crossing corner
 | a series cut switch starved the pair at ss_cold | a PMOS with its gate at 0 and its source at 0.55 V had no overdrive | move the cut switches to the diodes' sources at VDD |
 | V_G 7 to 12 % off 0.8 us after PD falls | 7.5 uA slewing 13 pF of CG down after REF rose | 4x replica and sink copy joined during CLAMP |
 | 33 to 107 uA from REF in sleep if REF stays up | the sleep pull-down on V_G with the replica diode from REF | V_G left on the replica diode in sleep |
+| tuning ratio 2.4 at ss_cold, 3.5 at ff_hot | VR steered against REF, no floor | bias-derived level, degenerated pair, floor (note "Tuning range of VR following REF") |
+| sink in triode at ss_cold | diode-connected replica puts the sink on V_G | servoed replica (note "Sink under V_G out of saturation at ss_cold") |
+| CG 7.5 to 9.3 mV below V_G at the clamp's release | the boost current raised the follower's V_GS, so the replica's V_SD fell | a twelve-times follower joins with the twelve-times load |
+| 64 nA from VDD in sleep at ff_hot | the followers' sleep switch at 0.13 um | 0.5 um long: 18 nA |
 
 ## Integration changes
 
@@ -114,5 +182,7 @@ Not run yet: the network inside the loop with the conveyors, the crossing corner
   at low n, where few gate lines load CG, the resistor is no longer large against the gate node's
   impedance at 1 MHz, so the network's HD2 at n = 0 and 1 is worse than the block figures below.
   The block figures were not rerun with 0.4 Mohm.
-- The block figures come from block benches run while the block was designed; they are not kept
+- The block figures come from block decks run while the block was designed; they are not kept
   in the repository. The macro's figures are in the README.
+- The port X2 is the network's end of X2 (X2_N in the core), joined to CCII2's output and sense
+  one level up.

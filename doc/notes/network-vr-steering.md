@@ -11,5 +11,5 @@ part of the tanh at each corner. Nothing limited how far the current could fall.
 
 Fix: VR is compared with 0.25 V made by a bias copy in a kit resistor, in a PMOS pair with 16 kohm
 of degeneration, and a fixed floor of the bias current (3.75 of 10 uA) always reaches the sink
-diode. Below about 0.05 V only the floor is left, so R2 at VR = 0 V is 1.62 to 1.70 times R2 at
+diode. Below about 0.05 V only the floor is left, so R2 at VR = 0 V is 1.63 to 1.72 times R2 at
 the top at every corner, set by a current ratio. The low end of VR is now 0 V.
