@@ -13,12 +13,12 @@ XMNSS PB PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ sleep pull-down
 XMPCT ST PD VDD VDD sg13_lv_pmos w=5u l=0.5u  $ switches scaled with their copies
 XMPT TAILS PB ST VDD sg13_lv_pmos w=10u l=2u ng=5  $ steered share, 6.25 uA
 XMPCF SF PD VDD VDD sg13_lv_pmos w=3u l=0.5u
-XMPF SINKG PB SF VDD sg13_lv_pmos w=6u l=2u ng=3  $ floor, 3.75 uA: R2 at VR = 0 V is 1.6 to 1.7 times its top value
+XMPF SINKG PB SF VDD sg13_lv_pmos w=6u l=2u ng=3  $ floor, 3.75 uA: R2 at VR = 0 V is 1.7 times its top value
 XMPCL SL PD VDD VDD sg13_lv_pmos w=2u l=0.5u
 XMPL VL PB SL VDD sg13_lv_pmos w=4u l=2u ng=2  $ 2.5 uA into the level resistor
 
 * VR against a level from the bias, not from VDD or REF
-XRL2 VL VSS VSS rppd w=0.5u l=192u  $ 100 kohm: V_L = 0.25 V, tracks the degeneration below
+XRL2 VL VSS VSS rppd w=0.5u l=231u  $ 120 kohm: V_L = 0.3 V, tracks the degeneration below
 XMPA SINKG VL NA TAILS sg13_lv_pmos w=10u l=0.5u ng=2  $ level side feeds the sink diode
 XMPV VSS VR NV TAILS sg13_lv_pmos w=10u l=0.5u ng=2  $ VR side dumps
 XRSA NA TAILS VSS rppd w=0.5u l=31u  $ 16 kohm each side: linear over V_L +- 0.1 V

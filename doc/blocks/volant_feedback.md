@@ -6,15 +6,15 @@ The feedback network sets the current gain 1 + n and, through R2, the closed-loo
 
 Sixteen identical PMOS units (W/L = 36/1.5 um, four fingers) sit in one N-well at REF. Unit 0 is R2 from X1 to X2. Units 1 to 15 form R1 from X2 to REF in binary groups of 1, 2, 4 and 8. A group that is on has its gate line on the common gate node CG, and a group that is off has its gate line on VDD. Each unit therefore sees the same source, drain, gate and well voltages as R2, so R2/R1 = n holds even where the units are not linear. Two off units at REF are the end dummies.
 
-The gate driver sets the units' overdrive with a current, not with VDD or a threshold. IB (10 uA into the pin) feeds an NMOS diode, and a copy of it feeds a PMOS diode whose copies make three currents: a floor of 3.75 uA straight into the sink diode, 6.25 uA for the tail of a steering pair, and 2.5 uA into a 100 kohm rppd resistor, which makes the level V_L = 0.25 V. The pair is PMOS with 16 kohm of rppd degeneration on each side, VR on one gate and V_L on the other. Its V_L side feeds the sink diode, and its VR side dumps to VSS. With VR well above V_L the whole tail reaches the sink diode (10 uA), and with VR near VSS only the floor does (3.75 uA). The sink draws half of the sink diode's current from the replica, 5 uA at the top and 1.875 uA at the floor.
+The gate driver sets the units' overdrive with a current, not with VDD or a threshold. IB (10 uA into the pin) feeds an NMOS diode, and a copy of it feeds a PMOS diode whose copies make three currents: a floor of 3.75 uA straight into the sink diode, 6.25 uA for the tail of a steering pair, and 2.5 uA into a 120 kohm rppd resistor, which makes the level V_L = 0.3 V. The pair is PMOS with 16 kohm of rppd degeneration on each side, VR on one gate and V_L on the other. Its V_L side feeds the sink diode, and its VR side dumps to VSS. With VR well above V_L the whole tail reaches the sink diode (10 uA), and with VR near VSS only the floor does (3.75 uA). The sink draws half of the sink diode's current from the replica, 5 uA at the top and 1.875 uA at the floor.
 
-Because V_L and the degeneration are the same resistor type and carry copies of one bias current, the steering window does not move with VDD or REF, and the low end of VR is set by a current ratio. R2 at VR = 0 V is 1.63 to 1.72 times R2 at the top at every corner, and at VR = 0.6 V and above R2 is within 0.3 % of its top value. VR's range is 0 V to VDD. Between 0.1 and 0.45 V R2 falls nearly linearly with VR.
+Because V_L and the degeneration are the same resistor type and carry copies of one bias current, the steering window does not move with VDD or REF, and the low end of VR is set by a current ratio. R2 at VR = 0 V is 1.68 to 1.72 times R2 at the top at every corner, within 0.1 % (ss_cold) to 2.1 % (ff_hot) of the floor that a VR below -0.15 V would give. From VR = 0.6 V up R2 is within 0.5 % of its top value, and from 0.7 V up within 0.05 %. VR's range is 0 V to VDD. Between 0.1 and 0.5 V R2 falls nearly linearly with VR.
 
 | VR (V) | 0 | 0.12 | 0.24 | 0.36 | 0.48 | 0.60 |
 |---|---|---|---|---|---|---|
-| R2 at tt, n = 15 (ohm) | 5236 | 4576 | 3910 | 3454 | 3190 | 3124 |
-| R2 at ss_cold | 5022 | 4460 | 3747 | 3264 | 2985 | 2930 |
-| R2 at ff_hot | 5257 | 4574 | 3953 | 3530 | 3292 | 3229 |
+| R2 at tt, n = 15 (ohm) | 5340 | 4903 | 4174 | 3627 | 3280 | 3137 |
+| R2 at ss_cold | 5055 | 4806 | 4050 | 3461 | 3092 | 2948 |
+| R2 at ff_hot | 5404 | 4854 | 4172 | 3672 | 3359 | 3235 |
 
 The replica is one unit finger (9/1.5 um) with its source and well on REF, so its V_SG is the units' V_SG at the current density of a quarter unit. It is not diode-connected. Its drain RD is a node of its own, and an NMOS follower (5/0.5 um, 2.5 uA) from RD drives V_G. The loop sets V_G so that the replica carries exactly the sink's current, and a 4 pF MIM capacitor on RD is its dominant pole (about 3 MHz). RD sits a follower's V_GS above V_G, so the sink keeps about 0.41 V of V_DS even where V_G is 77 mV (ss_cold, VR top). A diode-connected replica would have put the sink on V_G itself, in triode at ss_cold. Since the replica works at a V_SD of 0.21 to 0.26 V instead of its V_SG, its channel-length modulation is part of the calibration, and the follower's current density is therefore kept the same in every mode.
 
@@ -48,8 +48,8 @@ PD = 1 opens the PMOS source switches of the PMOS diode, of its three copies and
 | coupling device | 14.2/1.5 um | gate at 0.607 of X2 at n = 15 |
 | replica | 9/1.5 um | one unit finger |
 | bias copies | 2/2 um fingers, 1.25 uA each | floor 3 fingers, tail 5, level 2 |
-| steering pair | 10/0.5 um, 16 kohm each side | weak inversion, degenerated over V_L +- 0.1 V; the tail keeps 0.24 V at ss_cold |
-| V_L resistor | rppd 0.5/192 um, 100 kohm | 0.25 V; the tail still fits under VDD at 1.14 V with VR at the top |
+| steering pair | 10/0.5 um, 16 kohm each side | weak inversion, degenerated over V_L +- 0.1 V; the tail copy keeps 0.19 V at ss_cold with VR at the top |
+| V_L resistor | rppd 0.5/231 um, 120 kohm | 0.3 V puts VR = 0 V on the floor; higher would starve the tail copy at 1.14 V |
 | sink diode, sink | 5/1 um fingers, 4 and 2 | 5 uA at the top puts R2 near 2.9 kohm at ss_cold |
 | follower | 5/0.5 um, weak inversion | low V_GS keeps the replica saturated at ss_cold |
 | RD capacitor | cap_cmim 51.6 um, 4 pF | dominant pole of the servo; MIM so that no gate current flows in sleep |
@@ -65,13 +65,13 @@ These figures are from block decks on the schematic with estimated wire loads, o
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| R2 at VR top, n = 0 / n = 15 | 3095 / 3121 ohm | 2915 / 2929 ohm | 3165 / 3224 ohm |
-| R2 at VR = 0 V, n = 0 / n = 15 | 5201 / 5236 ohm | 5001 / 5022 ohm | 5165 / 5257 ohm |
-| tuning ratio R2(0 V) / R2(top), n = 15 | 1.68 | 1.71 | 1.63 |
-| V_G, VR top / VR = 0 V | 165 / 228 mV | 77 / 130 mV | 261 / 328 mV |
-| RD (the sink's V_DS, less a few mV), VR top / VR = 0 V | 418 / 458 mV | 413 / 450 mV | 437 / 480 mV |
+| R2 at VR top, n = 0 / n = 15 | 3098 / 3124 ohm | 2927 / 2941 ohm | 3160 / 3219 ohm |
+| R2 at VR = 0 V, n = 0 / n = 15 | 5305 / 5340 ohm | 5035 / 5055 ohm | 5310 / 5404 ohm |
+| tuning ratio R2(0 V) / R2(top), n = 15 | 1.71 | 1.72 | 1.68 |
+| V_G, VR top / VR = 0 V | 165 / 230 mV | 77 / 131 mV | 260 / 331 mV |
+| RD (the sink's V_DS, less a few mV), VR top / VR = 0 V | 418 / 459 mV | 413 / 450 mV | 437 / 482 mV |
 | replica current, VR top / VR = 0 V | 5 / 1.875 uA | same, set by the mirrors | same |
-| overdrive estimate, VR top / VR = 0 V | 125 / 79 mV | 117 / 75 mV | 129 / 79 mV |
+| overdrive estimate, VR top / VR = 0 V | 125 / 80 mV | 118 / 76 mV | 129 / 81 mV |
 | I_max estimate, VR top / VR = 0 V | 80 / 30 uA | 80 / 30 uA | 80 / 30 uA |
 | V_G error 0.7 us after PD falls, n = 15 | -0.03 % | -0.05 % | -0.04 % |
 | CG at clamp release minus final V_G | -0.03 mV | -0.02 mV | -0.07 mV |
@@ -99,21 +99,21 @@ From `signoff sim signoff/volant.toml BENCH --corner C --samples 0` on the schem
 
 | Figure | tt before / after | ss_cold before / after | ff_hot before / after |
 |---|---|---|---|
-| gain: gain_error_db (worst: n = 15, VR low) | 0.327 / 0.164 | 0.188 / 0.114 | 0.493 / 0.207 |
-| gain: bw_ratio | 2.585 / 2.701 | 2.761 / 2.769 | 2.289 / 2.469 |
-| gain: bw_min_mhz / bw_max_mhz | 12.99 / 33.57, now 12.51 / 33.79 | 11.31 / 31.2, now 11.25 / 31.16 | 15.89 / 36.4, now 14.90 / 36.79 |
-| gain: n = 15 bandwidth, VR low over VR top | 0.33, now 0.69 | now 0.73 | now 0.75 |
-| ac: bw_mhz | 12.99 / 12.52 | 11.31 / 11.26 | 15.89 / 14.92 |
-| ac: qfg_op_error_mv (qfg_network_mv) | now 2.22 (1.29) | now 1.92 (0.63) | now 3.27 (3.27) |
-| loop: pm_outer_deg | 49.5 / 52.1 | 47.8 / 47.8 | 50.4 / 54.7 |
-| loop: pm_ccii1_deg | 53.8 / 53.2 | 53.5 / 53.5 | 51.5 / 50.3 |
-| loop: pm_ccii2_deg | 71.4 / 69.6 | 83.9 / 83.9 | 69.8 / 67.2 |
+| gain: gain_error_db (worst: n = 15, VR low) | 0.327 / 0.167 | 0.188 / 0.115 | 0.493 / 0.212 |
+| gain: bw_ratio | 2.585 / 2.703 | 2.761 / 2.774 | 2.289 / 2.470 |
+| gain: bw_min_mhz / bw_max_mhz | 12.99 / 33.57, now 12.50 / 33.79 | 11.31 / 31.2, now 11.24 / 31.17 | 15.89 / 36.4, now 14.90 / 36.79 |
+| gain: n = 15 bandwidth, VR low over VR top | 0.33, now 0.68 | now 0.72 | now 0.63 |
+| ac: bw_mhz | 12.99 / 12.51 | 11.31 / 11.24 | 15.89 / 14.91 |
+| ac: qfg_op_error_mv (qfg_network_mv) | now 2.22 (1.29) | now 1.92 (0.62) | now 3.27 (3.27) |
+| loop: pm_outer_deg | 49.5 / 52.1 | 47.8 / 47.9 | 50.4 / 54.7 |
+| loop: pm_ccii1_deg | 53.8 / 53.2 | 53.5 / 53.4 | 51.5 / 50.3 |
+| loop: pm_ccii2_deg | 71.4 / 69.6 | 83.9 / 83.8 | 69.8 / 67.2 |
 | loop: pm_reference_deg | 70.5 / 70.8 | 76.4 / 76.7 | 68.0 / 68.2 |
-| loop: pm_vr_low_deg | 48.2 / 50.2 | now 50.6 | now 47.2 |
-| loop: pm_ccii2_clamp_deg | 92.5 / 91.4 | now 91.9 | now 89.3 |
-| thd: thd_db / hd2_db (thd_dc_db) | | -38.84 / -38.77, hd2 -48.5 (-43.8) | |
+| loop: pm_vr_low_deg | 48.2 / 50.1 | now 50.6 | now 47.1 |
+| loop: pm_ccii2_clamp_deg | 92.5 / 91.4 | now 91.8 | now 89.3 |
+| thd: thd_db (thd_dc_db), iq_out_ua | not run | -38.84 / -38.78 (-43.77), hd2_db -48.45, 17.3 uA | not run |
 
-The gain error falls with R2 at the low end of VR (5.0 to 5.3 kohm instead of 7.1 to 10.4 kohm) and with RT at about 980 kohm (490 kohm before) on CCII1's Z. Doubling RT alone took the error at tt from 0.327 to 0.242 dB. MISMATCH_ROW
+The gain error falls with R2 at the low end of VR (5.1 to 5.4 kohm instead of 7.1 to 10.4 kohm) and with RT at about 980 kohm (490 kohm before) on CCII1's Z. Doubling RT alone took the error at tt from 0.327 to 0.242 dB. MISMATCH_ROW
 
 The bandwidth ratio is not repaired. It is set at n = 0 by a zero of CCII2's own current transfer, not by the network (the note "A larger R2 widens the bandwidth ratio"), and R2 near 2.9 kohm is the best the network found for it.
 
@@ -121,20 +121,20 @@ The bandwidth ratio is not repaired. It is set at n = 0 by a zero of CCII2's own
 
 | Finding | Answer here |
 |---|---|
-| FC5, VR steered against REF | repaired: bias-derived level, degenerated pair, floor; tuning ratio 1.63 to 1.72 at every corner; sink V_DS about 0.41 V |
-| FC4, bandwidth ratio | open: 2.47 to 2.77; the cause found is a zero of CCII2's X-to-Z transfer at (1 + n) / (2 pi R2 C_X), C_X about 7 pF |
+| FC5, VR steered against REF | repaired: bias-derived level, degenerated pair, floor; tuning ratio 1.68 to 1.72 at every corner; sink V_DS about 0.41 V |
+| FC4, bandwidth ratio | open: 2.47 to 2.77 (2.29 to 2.76 before); the cause found is a zero of CCII2's X-to-Z transfer at (1 + n) / (2 pi R2 C_X), C_X about 7 pF |
 | RC1, gain error scales with R2 / Z_T0 | answered in part: R2 is not doubled, RT doubled; Z1's own output resistance (estimated at about 0.8 Mohm at tt from the change of the error with RT) is CCII1's and not raised |
-| RC2, Cc from the worst crossing | Cc stays 5 pF with R2 unchanged; the n = 15 bandwidth at ss_cold is 11.26 MHz; ss_hot was not run |
+| RC2, Cc from the worst crossing | Cc stays 5 pF with R2 unchanged; the n = 15 bandwidth at ss_cold is 11.24 MHz; ss_hot was not run |
 | RC3, I_max halves with R2 doubled | answered: R2 stays near 2.9 kohm; I_max about 80 uA at VR top and 30 uA at VR = 0 V against 18.75 uA (38.75 uA with the mixer DC) |
 | RC4, body effect with the well at REF | answered by the unequal gate coupling already in place (a = 0.607); the well is not bootstrapped; HD2 not rerun |
 | RC5, sink out of saturation at ss_cold | repaired: servoed replica, sink V_DS 0.41 V at every corner |
-| RC6, gate node slew and wake-up | CG stays 12 pF; the 30 uA boost settles V_G within 0.05 % by 0.8 us; V_G sleeps at about 4 mV with REF held; the system bench was not rerun |
-| RC7, one tuning range | R2 ratio 1.63 to 1.72, n = 15 bandwidth ratio 0.69 to 0.75; this is less than the plan's goal of a half, chosen for the gain error at 0 V and for I_max |
+| RC6, gate node slew and wake-up | CG stays 12 pF; the 30 uA boost settles V_G within 0.05 % 0.7 us after PD falls (block deck); V_G sleeps at about 4 mV with REF held; the system bench was not rerun |
+| RC7, one tuning range | R2 ratio 1.68 to 1.72, n = 15 bandwidth ratio 0.63 to 0.72; this is less than the plan's goal of a half, chosen for the gain error at 0 V and for I_max |
 | RC8, CCII2's margin at n = 0 | loop bench rerun: pm_ccii2_deg 67.2 to 83.9 deg; 59.2 deg at n = 0 with VR low (tt and ff_hot) |
 
 ## Not met or open
 
-- The bandwidth ratio, 2.47 to 2.77 against 1.8 (see above).
+- The bandwidth ratio, 2.47 to 2.77 against 1.8 (see above). It is a little wider than before at tt and ff_hot, where R2 at n = 15 is now 5 to 7 % higher once the sink is saturated; the sink's current was set for R2 near 2.9 kohm at ss_cold, where the outer loop's margin is smallest.
 - Network HD2 under -55 dB was met at tt only with the first driver (-58.4 dB). The optimum a = m/2 moves with temperature (about 0.60 at ss_cold, 0.615 at ff_hot) while a is fixed by geometry at 0.607, which left -48.5 dB at ss_cold and -51.9 dB at ff_hot.
 - Gate leakage of the units (about 0.35 nA per unit at ff_hot) flows through the 0.4 Mohm resistor, so CG sits above V_G by up to 3.3 mV at ff_hot (`ac` bench), and after the clamp is released CG drifts to this level with a time constant of about 5 us. The gain does not move, since every unit shares CG.
 - At the low end of VR the output swing at n = 15 is limited by I_max (about 30 uA in R2) once the mixer DC passes about 11 uA.
@@ -145,7 +145,7 @@ Not run: the `system`, `startup` and `supply` benches with this driver, THD at t
 
 ## Attempts
 
-All at tt with the `gain` bench unless named, VR top, RT 980 kohm, first gate driver.
+All at tt with the `gain` bench unless named, VR top, RT 980 kohm, with the diode-connected replica of the first driver.
 
 | Change | n = 0 peak / bandwidth | n = 15 peak / bandwidth | bw_ratio |
 |---|---|---|---|
@@ -156,6 +156,7 @@ All at tt with the `gain` bench unless named, VR top, RT 980 kohm, first gate dr
 | units at twice the width, Cc 6.2 pF / 5 pF | 7.4 / 11.1 dB, 29.8 / 34.2 MHz | 4.6 / 6.1 dB, 12.6 / 14.6 MHz | 2.37 / 2.35 |
 | Cc 4 pF / 6 pF | 8.7 / 3.7 dB, 38.5 / 29.7 MHz | 3.0 / 1.1 dB, 15.9 / 10.9 MHz | 2.43 / 2.74 |
 | servoed driver with the sink at 6 uA (R2 2.63 kohm at ss_cold) | | | loop at ss_cold: pm_outer_deg 44.6, kept at 5 uA |
+| level V_L at 0.25 V (block deck) | | | VR = 0 V 2.8 % off the floor at tt, tuning ratio 1.63 to 1.72; now 0.3 V |
 
 ## Design failures
 

@@ -9,7 +9,8 @@ Cause: VR was compared with REF in a weak-inversion NMOS pair. REF is 0.55 VDD, 
 the current starts to steer moved with supply and corner, and a fixed VR_low landed on a different
 part of the tanh at each corner. Nothing limited how far the current could fall.
 
-Fix: VR is compared with 0.25 V made by a bias copy in a kit resistor, in a PMOS pair with 16 kohm
+Fix: VR is compared with 0.3 V made by a bias copy in a kit resistor, in a PMOS pair with 16 kohm
 of degeneration, and a fixed floor of the bias current (3.75 of 10 uA) always reaches the sink
-diode. Below about 0.05 V only the floor is left, so R2 at VR = 0 V is 1.63 to 1.72 times R2 at
-the top at every corner, set by a current ratio. The low end of VR is now 0 V.
+diode. At VR = 0 V R2 is within 2.1 % of that floor, so it is 1.68 to 1.72 times R2 at the top at
+every corner, set by a current ratio. The low end of VR is now 0 V. With the level at 0.25 V the
+ratio was 1.63 to 1.72, because VR = 0 V still sat on the pair's tail (2.8 % off the floor at tt).
