@@ -20,7 +20,7 @@ The replica is one unit finger (9/1.5 um) with its source and well on REF, so it
 
 CG takes its DC from V_G through a 0.4 Mohm rhigh resistor. Its AC comes from the units' own channels and from one coupling device per unit (a PMOS of 14.2/1.5 um with source and drain on X2, in the same well) on every gate line. With the well fixed at REF, the triode current is I = beta (V_ov v + a v^2 - (m/2) v^2) for a gate that moves by a v, where m (about 1.2) is the slope factor. Holding the gate at the channel midpoint (a = 0.5) leaves the body-effect term, which we measured at -32 dB HD2 at 75 mV. The gate must move by a = m/2, about 0.61 of the X2 swing. Because the coupling device is one per unit and rides on the same line, a is the same at every n (0.607 to 0.608 at n = 15 in all three corners), and since it is gate oxide like the units it tracks them over process, which MIM capacitors did not.
 
-When CLAMP = 1, an NMOS switch with half-size dummies ties CG to V_G. During the clamp a load of twelve times the follower's (30 uA) slews V_G and the 12 pF of CG, and a follower twelve times larger joins the first, so that the follower's V_GS, the replica's V_SD and with them V_G are the same as after the clamp. V_G is within 0.05 % of its final level 0.7 us after PD falls, and CG at the clamp's release within 0.07 mV of it. When CLAMP falls the boost drops out, and V_G is back within 1 mV 0.2 us later.
+When CLAMP = 1, an NMOS switch with half-size dummies ties CG to V_G. During the clamp a load of twelve times the follower's (30 uA) slews V_G and the 12 pF of CG, and a follower twelve times larger joins the first, so that the follower's V_GS, the replica's V_SD and with them V_G are the same as after the clamp. V_G is within 0.05 % of its final level 0.7 us after PD falls, and CG at the clamp's release within 0.07 mV of it. When CLAMP falls the boost drops out, and V_G is back within 1 mV 0.2 us later. A step of VR between VDD and 0.3 V moves V_G by 29 mV with no overshoot and settles within 1 % in 0.26 to 0.33 us (tt and ff_hot), and CG follows through its resistor.
 
 ## Sleep
 
@@ -112,8 +112,9 @@ From `signoff sim signoff/volant.toml BENCH --corner C --samples 0` on the schem
 | loop: pm_vr_low_deg | 48.2 / 50.1 | now 50.6 | now 47.1 |
 | loop: pm_ccii2_clamp_deg | 92.5 / 91.4 | now 91.8 | now 89.3 |
 | thd: thd_db (thd_dc_db), iq_out_ua | not run | -38.84 / -38.78 (-43.77), hd2_db -48.45, 17.3 uA | not run |
+| system: settle_us / ready_us / qfg_ready_error_mv / tone_error_db | 0.872 / not recorded / 4.8 / 0.154, now 0.833 / 2.47 / 1.29 / 0.135 | not run | not run |
 
-The gain error falls with R2 at the low end of VR (5.1 to 5.4 kohm instead of 7.1 to 10.4 kohm) and with RT at about 980 kohm (490 kohm before) on CCII1's Z. Doubling RT alone took the error at tt from 0.327 to 0.242 dB. MISMATCH_ROW
+The gain error falls with R2 at the low end of VR (5.1 to 5.4 kohm instead of 7.1 to 10.4 kohm) and with RT at about 980 kohm (490 kohm before) on CCII1's Z. Doubling RT alone took the error at tt from 0.327 to 0.242 dB. Under mismatch (`signoff sim signoff/volant.toml gain --corner ff_hot --samples 20`, with the level still at 0.25 V, which puts R2 at the low end of VR 2 % lower than now) the worst of 20 samples is 0.314 dB against 0.669 dB before, and every sample found its operating point. Mismatch was not run at tt and ss_cold with this driver.
 
 The bandwidth ratio is not repaired. It is set at n = 0 by a zero of CCII2's own current transfer, not by the network (the note "A larger R2 widens the bandwidth ratio"), and R2 near 2.9 kohm is the best the network found for it.
 
@@ -128,7 +129,7 @@ The bandwidth ratio is not repaired. It is set at n = 0 by a zero of CCII2's own
 | RC3, I_max halves with R2 doubled | answered: R2 stays near 2.9 kohm; I_max about 80 uA at VR top and 30 uA at VR = 0 V against 18.75 uA (38.75 uA with the mixer DC) |
 | RC4, body effect with the well at REF | answered by the unequal gate coupling already in place (a = 0.607); the well is not bootstrapped; HD2 not rerun |
 | RC5, sink out of saturation at ss_cold | repaired: servoed replica, sink V_DS 0.41 V at every corner |
-| RC6, gate node slew and wake-up | CG stays 12 pF; the 30 uA boost settles V_G within 0.05 % 0.7 us after PD falls (block deck); V_G sleeps at about 4 mV with REF held; the system bench was not rerun |
+| RC6, gate node slew and wake-up | CG stays 12 pF; the 30 uA boost settles V_G within 0.05 % 0.7 us after PD falls (block deck); V_G sleeps at about 4 mV with REF held; `system` at tt: settle_us 0.833, qfg_ready_error_mv 1.29; not run at ss_cold and ff_hot |
 | RC7, one tuning range | R2 ratio 1.68 to 1.72, n = 15 bandwidth ratio 0.63 to 0.72; this is less than the plan's goal of a half, chosen for the gain error at 0 V and for I_max |
 | RC8, CCII2's margin at n = 0 | loop bench rerun: pm_ccii2_deg 67.2 to 83.9 deg; 59.2 deg at n = 0 with VR low (tt and ff_hot) |
 
@@ -141,7 +142,7 @@ The bandwidth ratio is not repaired. It is set at n = 0 by a zero of CCII2's own
 - A gain change while awake shifts CG by the charge of the gate lines that move, and CG recovers through the resistor. The code should change in sleep or under CLAMP.
 - If REF is held during sleep, REF draws 169 nA at ff_hot through the off sinks.
 
-Not run: the `system`, `startup` and `supply` benches with this driver, THD at tt and ff_hot, the crossing corners (slow and hot, fast and cold at low supply), noise, and any extracted layout.
+Not run: the `system` bench at ss_cold and ff_hot, the `startup` and `supply` benches with this driver, THD at tt and ff_hot, the crossing corners (slow and hot, fast and cold at low supply), noise, and any extracted layout.
 
 ## Attempts
 
