@@ -182,7 +182,7 @@ All at tt with the `gain` bench unless named, VR top, RT 980 kohm, with the diod
   broke the 5 mV rule for quasi-floating gates. It is now 0.4 Mohm: 1.5 mV at tt and 3.9 mV at
   ff_hot (the `ac` bench's qfg_network_mv). The coupling corner rises to about 30 kHz at n = 15;
   at low n, where few gate lines load CG, the resistor is no longer large against the gate node's
-  impedance at 1 MHz, so the network's HD2 at n = 0 and 1 is worse than the block figures below.
+  impedance at 1 MHz, so the network's HD2 at n = 0 and 1 is worse than the block figures above.
   The block figures were not rerun with 0.4 Mohm.
 - The block figures come from block decks run while the block was designed; they are not kept
   in the repository. The macro's figures are in the README.
