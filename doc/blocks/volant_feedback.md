@@ -114,7 +114,7 @@ From `signoff sim signoff/volant.toml BENCH --corner C --samples 0` on the schem
 | thd: thd_db (thd_dc_db), iq_out_ua | not run | -38.84 / -38.78 (-43.77), hd2_db -48.45, 17.3 uA | not run |
 | system: settle_us / ready_us / qfg_ready_error_mv / tone_error_db | 0.872 / not recorded / 4.8 / 0.154, now 0.833 / 2.47 / 1.29 / 0.135 | not run | not run |
 
-The gain error falls with R2 at the low end of VR (5.1 to 5.4 kohm instead of 7.1 to 10.4 kohm) and with RT at about 980 kohm (490 kohm before) on CCII1's Z. Doubling RT alone took the error at tt from 0.327 to 0.242 dB. Under mismatch (`signoff sim signoff/volant.toml gain --corner ff_hot --samples 20`, with the level still at 0.25 V, which puts R2 at the low end of VR 2 % lower than now) the worst of 20 samples is 0.314 dB against 0.669 dB before, and every sample found its operating point. Mismatch was not run at tt and ss_cold with this driver.
+The gain error falls with R2 at the low end of VR (5.1 to 5.4 kohm instead of 7.1 to 10.4 kohm) and with RT at about 980 kohm (490 kohm before) on CCII1's Z. Doubling RT alone took the error at tt from 0.327 to 0.242 dB. Under mismatch (`signoff sim signoff/volant.toml gain --corner ff_hot --samples 20`, with the level still at 0.25 V, which puts R2 at the low end of VR 2 % lower than now) the worst of 20 samples is 0.314 dB against 0.669 dB before, and every sample found its operating point. At ss_cold with the present netlist the same run was stopped after the nominal case and five samples. Four gave 0.107 to 0.201 dB. Sample 2 settled, from n = 11 up at both ends of VR, in a state where CCII2's follower is railed (its gate at 1.1398 V, X2 2.6 mV below REF and Z1 at 0.413 V at n = 15, so X2 must sink about 13 uA through R1), and its gain error is 25.5 dB. The first circuit's record shows a wrong state at ss_cold too (9.2 dB off). We read it as the DC of CCII1's X-to-Z mismatch, (1 + n) times, landing in CCII2's quasi-floating direction, which the network does not set; it was not traced further. Mismatch was not run at tt.
 
 The bandwidth ratio is not repaired. It is set at n = 0 by a zero of CCII2's own current transfer, not by the network (the note "A larger R2 widens the bandwidth ratio"), and R2 near 2.9 kohm is the best the network found for it.
 
