@@ -8,7 +8,7 @@ Cause: CCII2's Z output copies the whole current of its X-side devices, and part
 charges CCII2's own capacitance on X2 (its 4 pF Miller capacitor from the amplifier's output to
 X, and the output drains) instead of flowing into the network. In band X2 swings by R2 times the
 input current at every gain, so the output gets an extra s C_X R2 i_in, a zero at
-(1 + n) / (2 pi R2 C_X). With the loop deck split by 0 V sources, the output over the network's
+(1 + n) / (2 pi R2 C_X). With a copy of the gain deck split by 0 V sources, the output over the network's
 current at n = 0 rose to 1.18 at 5 MHz and 1.62 at 10 MHz, a zero near 8 MHz, so C_X is about
 7 pF. The network's own capacitance gives a zero near 60 MHz. At n = 15 the same current is
 sixteen times smaller against the signal. A larger R2 moves the n = 0 zero down, which outweighs
