@@ -112,7 +112,7 @@ From `signoff sim signoff/volant.toml BENCH --corner C --samples 0` on the schem
 | loop: pm_vr_low_deg | 48.2 / 50.1 | now 50.6 | now 47.1 |
 | loop: pm_ccii2_clamp_deg | 92.5 / 91.4 | now 91.8 | now 89.3 |
 | thd: thd_db (thd_dc_db), iq_out_ua | not run | -38.84 / -38.78 (-43.77), hd2_db -48.45, 17.3 uA | not run |
-| system: settle_us / ready_us / qfg_ready_error_mv / tone_error_db | 0.872 / not recorded / 4.8 / 0.154, now 0.833 / 2.47 / 1.29 / 0.135 | not run | not run |
+| system: settle_us / ready_us / qfg_ready_error_mv / tone_error_db | 0.872 / not recorded / 4.8 / 0.154, now 0.833 / 2.47 / 1.29 / 0.135 | 1.062 / not recorded / 65 / 0.152, now 1.063 / 2.47 / 66.1 / 0.137 | not run |
 
 The gain error falls with R2 at the low end of VR (5.1 to 5.4 kohm instead of 7.1 to 10.4 kohm) and with RT at about 980 kohm (490 kohm before) on CCII1's Z. Doubling RT alone took the error at tt from 0.327 to 0.242 dB. Under mismatch (`signoff sim signoff/volant.toml gain --corner ff_hot --samples 20`, with the level still at 0.25 V, which puts R2 at the low end of VR 2 % lower than now) the worst of 20 samples is 0.314 dB against 0.669 dB before, and every sample found its operating point. At ss_cold with the present netlist the same run was stopped after the nominal case and five samples. Four gave 0.107 to 0.201 dB. Sample 2 settled, from n = 11 up at both ends of VR, in a state where CCII2's follower is railed (its gate at 1.1398 V, X2 2.6 mV below REF and Z1 at 0.413 V at n = 15, so X2 must sink about 13 uA through R1), and its gain error is 25.5 dB. The first circuit's record shows a wrong state at ss_cold too (9.2 dB off). We read it as the DC of CCII1's X-to-Z mismatch, (1 + n) times, landing in CCII2's quasi-floating direction, which the network does not set; it was not traced further. Mismatch was not run at tt.
 
@@ -129,7 +129,7 @@ The bandwidth ratio is not repaired. It is set at n = 0 by a zero of CCII2's own
 | RC3, I_max halves with R2 doubled | answered: R2 stays near 2.9 kohm; I_max about 80 uA at VR top and 30 uA at VR = 0 V against 18.75 uA (38.75 uA with the mixer DC) |
 | RC4, body effect with the well at REF | answered by the unequal gate coupling already in place (a = 0.607); the well is not bootstrapped; HD2 not rerun |
 | RC5, sink out of saturation at ss_cold | repaired: servoed replica, sink V_DS 0.41 V at every corner |
-| RC6, gate node slew and wake-up | CG stays 12 pF; the 30 uA boost settles V_G within 0.05 % 0.7 us after PD falls (block deck); V_G sleeps at about 4 mV with REF held; `system` at tt: settle_us 0.833, qfg_ready_error_mv 1.29; not run at ss_cold and ff_hot |
+| RC6, gate node slew and wake-up | CG stays 12 pF; the 30 uA boost settles V_G within 0.05 % 0.7 us after PD falls (block deck); V_G sleeps at about 4 mV with REF held; `system` settle_us 0.833 (tt) and 1.063 us (ss_cold); qfg_ready_error_mv 66.1 at ss_cold is CCII2's gate as before (the post does not name the gate); not run at ff_hot |
 | RC7, one tuning range | R2 ratio 1.68 to 1.72, n = 15 bandwidth ratio 0.63 to 0.72; this is less than the plan's goal of a half, chosen for the gain error at 0 V and for I_max |
 | RC8, CCII2's margin at n = 0 | loop bench rerun: pm_ccii2_deg 67.2 to 83.9 deg; 59.2 deg at n = 0 with VR low (tt and ff_hot) |
 
@@ -142,7 +142,7 @@ The bandwidth ratio is not repaired. It is set at n = 0 by a zero of CCII2's own
 - A gain change while awake shifts CG by the charge of the gate lines that move, and CG recovers through the resistor. The code should change in sleep or under CLAMP.
 - If REF is held during sleep, REF draws 169 nA at ff_hot through the off sinks.
 
-Not run: the `system` bench at ss_cold and ff_hot, the `startup` and `supply` benches with this driver, THD at tt and ff_hot, the crossing corners (slow and hot, fast and cold at low supply), noise, and any extracted layout.
+Not run: the `system` bench at ff_hot, the `startup` and `supply` benches with this driver, THD at tt and ff_hot, the crossing corners (slow and hot, fast and cold at low supply), noise, and any extracted layout.
 
 ## Attempts
 
