@@ -129,7 +129,7 @@ The bandwidth ratio is not repaired. It is set at n = 0 by a zero of CCII2's own
 | RC3, I_max halves with R2 doubled | answered: R2 stays near 2.9 kohm; I_max about 80 uA at VR top and 30 uA at VR = 0 V against 18.75 uA (38.75 uA with the mixer DC) |
 | RC4, body effect with the well at REF | answered by the unequal gate coupling already in place (a = 0.607); the well is not bootstrapped; HD2 not rerun |
 | RC5, sink out of saturation at ss_cold | repaired: servoed replica, sink V_DS 0.41 V at every corner |
-| RC6, gate node slew and wake-up | CG stays 12 pF; the 30 uA boost settles V_G within 0.05 % 0.7 us after PD falls (block deck); V_G sleeps at about 4 mV with REF held; `system` settle_us 0.833 (tt) and 1.063 us (ss_cold); qfg_ready_error_mv 66.1 at ss_cold is CCII2's gate as before (the post does not name the gate); not run at ff_hot |
+| RC6, gate node slew and wake-up | CG stays 12 pF; the 30 uA boost settles V_G within 0.05 % 0.7 us after PD falls (block deck); V_G sleeps at about 4 mV with REF held; `system` settle_us 0.833 (tt) and 1.063 us (ss_cold); qfg_ready_error_mv 66.1 at ss_cold against 65 before, when it was CCII2's gate; the post does not name the gate, so this one is not traced; not run at ff_hot |
 | RC7, one tuning range | R2 ratio 1.68 to 1.72, n = 15 bandwidth ratio 0.63 to 0.72; this is less than the plan's goal of a half, chosen for the gain error at 0 V and for I_max |
 | RC8, CCII2's margin at n = 0 | loop bench rerun: pm_ccii2_deg 67.2 to 83.9 deg; 59.2 deg at n = 0 with VR low (tt and ff_hot) |
 
