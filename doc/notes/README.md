@@ -30,3 +30,6 @@ macro figures come from the sign-off benches.
 | [ss-cold-solver-time](ss-cold-solver-time.md) | whole-circuit benches |
 | [qfg-rectification](qfg-rectification.md) | conveyors, REF buffer |
 | [holding-gate-wake](holding-gate-wake.md) | conveyors |
+| [network-vr-steering](network-vr-steering.md) | feedback network |
+| [network-sink-headroom](network-sink-headroom.md) | feedback network |
+| [network-r2-zero](network-r2-zero.md) | outer loop, CCII2 (open) |
