@@ -31,12 +31,7 @@ while top >= 0
     * every operating point is checked by the post script: the gates and the follower
     op
     print $qfg_nodes v(z1) v(x2) > gain_op_{$&top}_{$&code}.txt
-    if top = 1
-      ac dec 20 10k 500meg
-    else
-      * the low end of VR gives the gain error alone, at 100 kHz
-      ac dec 20 30k 300k
-    end
+    ac dec 20 10k 500meg
     wrdata gain_{$&top}_{$&code}.txt i(vload)
     let code = code + 1
   end

@@ -146,6 +146,8 @@ def gain(folder):
             errors.append(error)
             if end == "top":
                 bandwidths.append(response.bandwidth(frequency, current, GAIN_AT_HZ))
+            elif code == 15:
+                bandwidth_low = response.bandwidth(frequency, current, GAIN_AT_HZ)
     worst_error, index = response.worst(errors)
     emit("gain_error_db", abs(worst_error))
     print(f"# worst gain error {worst_error:+.4f} dB at n = {index % 16}, "
@@ -153,6 +155,8 @@ def gain(folder):
     emit("bw_ratio", max(bandwidths) / min(bandwidths))
     emit("bw_min_mhz", min(bandwidths) / 1e6)
     emit("bw_max_mhz", max(bandwidths) / 1e6)
+    # the tuning range: the n = 15 bandwidth at the low end of VR over that at the top
+    emit("bw_tuning", bandwidth_low / bandwidths[15])
     print(f"# worst quasi-floating gate at the 32 operating points {qfg_worst * 1e3:.3g} mV")
 
 

@@ -112,6 +112,16 @@ def test_gain_error_is_against_one_plus_n(tmp_path, monkeypatch, capsys):
     assert passes("gain", tmp_path, monkeypatch, capsys)["gain_error_db"] == pytest.approx(0.0, abs=1e-3)
 
 
+@pytest.mark.parametrize("top_15", [6e6, 24e6])
+def test_tuning_range_is_the_n15_bandwidth_low_over_top(top_15, tmp_path, monkeypatch, capsys):
+    bandwidths = np.full(16, 12e6)
+    bandwidths[15] = top_15
+    known = post_runs.gain(tmp_path, bandwidths=bandwidths)
+    figures = passes("gain", tmp_path, monkeypatch, capsys)
+    assert figures["bw_tuning"] == pytest.approx(known["bw_tuning"], rel=0.01)
+    assert figures["bw_tuning"] == pytest.approx(3e6 / top_15, rel=0.01)
+
+
 @pytest.mark.parametrize("highest", [0, 15])
 def test_bandwidth_ratio_in_both_orders(highest, tmp_path, monkeypatch, capsys):
     bandwidths = np.full(16, 12e6)

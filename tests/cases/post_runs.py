@@ -78,7 +78,8 @@ def gain(folder, errors_db=None, bandwidths=None, op_errors_mv=None):
     return {"gain_error_db": float(np.max(np.abs(errors_db))),
             "bw_ratio": float(np.max(bandwidths) / np.min(bandwidths)),
             "bw_min_mhz": float(np.min(bandwidths)) / 1e6,
-            "bw_max_mhz": float(np.max(bandwidths)) / 1e6}
+            "bw_max_mhz": float(np.max(bandwidths)) / 1e6,
+            "bw_tuning": 3e6 / float(bandwidths[15])}
 
 
 def tone_record(peak, hd_db, offset=0.0, periods=7, step=2e-9, seed=3):

@@ -1,10 +1,10 @@
 # volant_ccii1: attempts on the bandwidth ratio
 
-Scratch decks: `tools/run.py` (closed loop, codes 0, 1, 15, VR top, same netlist as the gain bench,
-kit corner files) and `tools/an.py` (peak, -3 dB, |Z| at IIN, Tian return ratio from the loop
-bench's data). Sign-off figures are from `signoff sim signoff/volant.toml BENCH --corner C --samples 0`
-in a copy of the repository. "scratch" = a scratch deck, codes 0/1/15 only (the ratio's extremes are n = 0 and n = 15 in
-every run looked at).
+"scratch" marks a figure from a scratch deck that is not kept: the gain bench's netlist at the
+kit's corner files, closed loop at codes 0, 1 and 15 with VR at the top (the ratio's extremes were
+n = 0 and n = 15 in every run looked at), read for the peak, the -3 dB point, |Z| at IIN and the
+return ratio from the loop bench's data. The other figures are from
+`signoff sim signoff/volant.toml BENCH --corner C --samples 0` in a copy of the repository.
 
 ## Estimate first (what sets each bandwidth)
 
