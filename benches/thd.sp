@@ -37,7 +37,7 @@ let amp_300 = 18.75e-6 * 150e-6 / sqrt(ci_avg^2 + si_avg^2)
 * its battery when the tone starts and recovers it over tens of microseconds
 alterparam amp = $&amp_300
 reset
-tran 1n 101u 97u 2n
+tran 1n 101u 96.5u 2n
 wrdata thd.txt i(vload)
 alterparam idc = -10u
 alterparam amp = 18.75u
@@ -52,7 +52,7 @@ meas tran si_avg avg si from=2u to=3u
 let amp_300 = 18.75e-6 * 150e-6 / sqrt(ci_avg^2 + si_avg^2)
 alterparam amp = $&amp_300
 reset
-tran 1n 101u 97u 2n
+tran 1n 101u 96.5u 2n
 wrdata thd_dc.txt i(vload)
 .endc
 .end
