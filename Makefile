@@ -49,3 +49,18 @@ sim-%: all
 
 clean:
 	rm -rf build
+
+# drawn core: the GDS from its KLayout script, and the schematic that LVS compares it with
+.PHONY: layout
+LAYOUT_NETLISTS := ip/volant_core.spice ip/volant_ccii2.spice ip/volant_feedback.spice
+
+layout: build/layout/volant_core.gds build/layout/volant_core.spice
+
+build/layout/volant_core.gds: layout/volant_core.py $(LAYOUT_NETLISTS)
+	mkdir -p $(@D)
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/volant_core.py
+
+# the estimated wire loads (Cw_*) are ideal capacitors that no layout can match; the extraction replaces them
+build/layout/volant_core.spice: $(LAYOUT_NETLISTS)
+	mkdir -p $(@D)
+	grep -hv '^Cw_' $^ > $@
