@@ -237,15 +237,16 @@ TRACK_ORDER = ["VSS", "VDD", "VDDO", "REF"]
 class Row:
     """Groups of parts on one baseline, each group in one well or on the substrate, and a channel above."""
 
-    def __init__(self, groups, positions=None):
-        self.groups, self.positions = groups, positions or {}
+    def __init__(self, groups, positions=None, order=(), down=()):
+        self.groups, self.positions, self.order, self.down = groups, positions or {}, list(order), set(down)
+        self.above = []
 
     def nets(self):
         found = {part.body for group in self.groups for part in group if part.kind != "r"}
         for group in self.groups:
             for part in group:
                 found.update(part.device["nets"][:2] if part.kind == "r" else part.nets.values())
-        return found
+        return found - self.down
 
     def draw(self, y):
         self.y, self.terminals, self.placed = y, [], []
@@ -285,10 +286,13 @@ class Row:
             place(tie, left, y)
         self.terminals.append((right + 0.75, y + 0.5, body))
 
-    def wire(self, trunks):
-        """Stubs up to one track per net; tracks run left to the trunks."""
+    def plan(self, below=None):
+        """One track per net over the row. Nets in down go to the row below's channel instead."""
+        if below is not None:
+            below.above += [t for t in self.terminals if t[2] in self.down]
+        self.terminals = [t for t in self.terminals if t[2] not in self.down]
         nets = []
-        for net in TRACK_ORDER + [t[2] for t in self.terminals]:
+        for net in self.order + TRACK_ORDER + [t[2] for t in self.terminals]:
             if net not in nets and any(t[2] == net for t in self.terminals):
                 nets.append(net)
         y = self.top + 0.8
@@ -298,13 +302,16 @@ class Row:
             self.tracks[net] = y + half
             y += 2 * half + 0.5
         self.channel_top = y
-        for x, y0, net in self.terminals:
+
+    def wire(self, trunks):
+        """Stubs to the tracks, which run left to the trunks."""
+        for x, y0, net in self.terminals + self.above:
             track = self.tracks[net]
             via("v1", x, y0)
             wire("m2", net, x - 0.15, y0 - 0.15, x + 0.15, track + 0.15)
             via("v2", x, track)
         for net, track in self.tracks.items():
-            xs = [t[0] for t in self.terminals if t[2] == net]
+            xs = [t[0] for t in self.terminals + self.above if t[2] == net]
             half = 0.5 if net in POWER else 0.15
             left = trunks.x(net) if trunks.wants(net) else min(xs)
             wire("m3", net, left - 0.3, track - half, max(xs) + 0.15, track + half)
@@ -419,27 +426,36 @@ UNITS = unit_order()
 
 rows = []
 
-# feedback units with their end dummies, one N-well on REF
-units = Row([[n("XUD1")] + [n(name, 2, even="d") for name in UNITS] + [n("XUD2")]])
+# feedback units with their end dummies, one N-well on REF, after the common gate node's resistor,
+# clamp and line switches.
+# The gate lines stay in the units' channel: their switches sit at the row's end, and each coupling
+# device's gate drops to its line there. Line capacitance to ground lowers the fraction of X2's
+# swing that the gates follow.
+LINES = ["n.LR", "n.L0", "n.L1", "n.L2", "n.L3"]
+units = Row([[Resistor("n.XRL", 12)],
+             [n("XMCL"), n("XMCD1"), n("XMCD2"), n("XMSR"), n("XMS0"), n("XMS1"), n("XMS2"), n("XMS3")],
+             [n("XMOR"), n("XMO0"), n("XMO1"), n("XMO2"), n("XMO3")],
+             [n("XUD1")] + [n(name, 2, even="d") for name in UNITS] + [n("XUD2")]],
+            order=["REF", "VDD", "X1", "n.LR", "n.L0", "n.L1", "n.L2", "n.L3", "X2_N"])
 rows.append(units)
 
 # coupling devices over their units' halves, then the gate driver's replicas in the same well
-coupling = Row([[n(name.replace("XU", "XK"), 1) for name in UNITS] + [n("XMPR"), n("XMPRB")]])
+coupling = Row([[n(name.replace("XU", "XK"), 1) for name in UNITS] + [n("XMPR"), n("XMPRB")]],
+               down=LINES)
 rows.append(coupling)
 
 # gate driver, NMOS
 rows.append(Row([[n("XMNB"), n("XMNT"), n("XMNBS"), n("XMNV"), n("XMNA"), n("XMNSS"),
                   n("XMND"), n("XMNS"), n("XMNDW"), n("XMNSW"), n("XMNDS"), n("XMNSB"), n("XMNBW"), n("XMBJ"),
-                  n("XMCL"), n("XMCD1"), n("XMCD2"), n("XMSR"), n("XMS0"), n("XMS1"), n("XMS2"), n("XMS3")]
+                  ]
                  + [n(f"XM{kind}{bit}N") for bit in range(4) for kind in "RQI"]]))
 
 # gate driver and decode, PMOS
 rows.append(Row([[n("XMPDMP"), n("XMPC"), n("XMPD"), n("XMPC2"), n("XMPM")]
-                 + [n(f"XM{kind}{bit}P") for bit in range(4) for kind in "RQI"]
-                 + [n("XMOR"), n("XMO0"), n("XMO1"), n("XMO2"), n("XMO3")]]))
+                 + [n(f"XM{kind}{bit}P") for bit in range(4) for kind in "RQI"]]))
 
 # resistors, and CCII2's gate-holding PMOS chain in its own well on IB
-rows.append(Row([[Resistor("n.XRL", 6), Resistor("c.XRNC", 4), Resistor("c.XRTB", 16), Resistor("c.XRM", 6)],
+rows.append(Row([[Resistor("c.XRNC", 4), Resistor("c.XRTB", 16), Resistor("c.XRM", 6)],
                  [c(f"XMR{k}") for k in range(1, 9)]]))
 
 # CCII2 sinks and their bias, NMOS
@@ -489,13 +505,16 @@ order = sorted(order, key=lambda net: (net not in POWER, net not in CORE_PORTS))
 trunks = Trunks(order)
 X0 = trunks.right() + 3.0
 
-y = 2.5
+y, below = 2.5, None
 for row in rows:
     if row is coupling:
-        row.positions = {0: [x + 0.9 for _, x in units.placed[1:-1]]}
+        halves = [x for part, x in units.placed if part.key.startswith("n.XU") and not part.key.startswith("n.XUD")]
+        row.positions = {0: [x + 1.2 for x in halves]}
     row.draw(y)
+    row.plan(below)
+    y, below = row.channel_top + 2.6, row
+for row in rows:
     row.wire(trunks)
-    y = row.channel_top + 2.6
 
 caps[0].draw(X0, y + 3.0, trunks, None, y + 3.0 + caps[0].size[1] + 3.0)
 caps[1].draw(X0 + caps[0].size[0] + 4.0, y + 3.0, trunks, y, y + 3.0 + caps[1].size[1] + 6.0)
