@@ -60,6 +60,11 @@ build/layout/volant_core.gds: layout/volant_core.py $(LAYOUT_NETLISTS)
 	mkdir -p $(@D)
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/volant_core.py
 
+# the layout's picture in the datasheet
+doc/volant_core.png: layout/volant_core.py $(LAYOUT_NETLISTS)
+	mkdir -p build/layout
+	VOLANT_PNG=$@ KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/volant_core.py
+
 # the estimated wire loads (Cw_*) are ideal capacitors that no layout can match; the extraction replaces them
 build/layout/volant_core.spice: $(LAYOUT_NETLISTS)
 	mkdir -p $(@D)

@@ -154,14 +154,16 @@ class Mos:
         device = self.device
         self.fingers = fingers or device["ng"]
         finger = device["w"] / device["ng"]
+        # the PCell draws no contacts on a narrow finger off the 10 nm grid
+        if abs(finger * 100 - round(finger * 100)) > 1e-6:
+            raise ValueError(f"{key}: fingers of {finger} um are off the 10 nm grid")
         kind = "pmos" if device["model"].endswith("pmos") else "nmos"
         self.kind = kind
         self.cell = pcell(kind, w=length(finger * self.fingers), l=length(device["l"]), ng=str(self.fingers))
         d, g, s, b = device["nets"]
         self.nets = {"even": s if even == "s" else d, "odd": d if even == "s" else s, "gate": g}
         self.body = b
-        columns = boxes(self.cell, "m1")
-        self.columns = columns
+        self.columns = boxes(self.cell, "m1")
         self.polys = boxes(self.cell, "poly")
         active = self.cell.dbbox_per_layer(layout.layer(*L["activ"]))
         self.top, self.bottom, self.width = active.top, active.bottom, active.right
@@ -199,7 +201,9 @@ class Resistor:
         self.key, self.device = key, devices[key]
         device = self.device
         self.segments = segments
-        piece = device["l"] / segments
+        piece = snap(device["l"] / segments)
+        if abs(piece * segments - device["l"]) > 1e-6:
+            raise ValueError(f"{key}: {device['l']} um does not split into {segments} equal segments")
         kind = device["model"]
         params = {"w": length(device["w"]), "l": length(piece)}
         if kind != "rsil":
@@ -252,11 +256,10 @@ class Row:
         self.y, self.terminals, self.placed = y, [], []
         x, height = X0, 0
         for number, group in enumerate(self.groups):
-            start = x
+            start = self.positions[number][0] if self.positions.get(number) else x
             for n, part in enumerate(group):
                 if n < len(self.positions.get(number, [])):
                     x = self.positions[number][n]
-                    start = min(start, x)
                 self.placed.append((part, x))
                 self.terminals += part.draw(x, y)
                 height = max(height, part.height)
@@ -365,14 +368,14 @@ def n(name, fingers=None, even="s"):
 
 def split(block, name, fingers):
     device = devices[block + "." + name]
+    if device["ng"] % fingers:
+        raise ValueError(f"{name} has {device['ng']} fingers, no multiple of {fingers}")
     return [Mos(block + "." + name, fingers) for _ in range(device["ng"] // fingers)]
 
 
 def interdigitate(block, a, b, fingers, pattern):
     """Units of a matched pair in the given order, for example ABBA ABBA."""
     return [Mos(block + "." + (a if letter == "A" else b), fingers) for letter in pattern.replace(" ", "")]
-
-
 
 
 # A MIM capacitor with its plates brought to the trunks on Metal5: the bottom plate directly, the
@@ -444,51 +447,44 @@ coupling = Row([[n(name.replace("XU", "XK"), 1) for name in UNITS] + [n("XMPR"),
                down=LINES)
 rows.append(coupling)
 
-# gate driver, NMOS
+# gate driver and decode, NMOS then PMOS
 rows.append(Row([[n("XMNB"), n("XMNT"), n("XMNBS"), n("XMNV"), n("XMNA"), n("XMNSS"),
-                  n("XMND"), n("XMNS"), n("XMNDW"), n("XMNSW"), n("XMNDS"), n("XMNSB"), n("XMNBW"), n("XMBJ"),
-                  ]
-                 + [n(f"XM{kind}{bit}N") for bit in range(4) for kind in "RQI"]]))
-
-# gate driver and decode, PMOS
-rows.append(Row([[n("XMPDMP"), n("XMPC"), n("XMPD"), n("XMPC2"), n("XMPM")]
+                  n("XMND"), n("XMNS"), n("XMNDW"), n("XMNSW"), n("XMNDS"), n("XMNSB"), n("XMNBW"), n("XMBJ")]
+                 + [n(f"XM{kind}{bit}N") for bit in range(4) for kind in "RQI"],
+                 [n("XMPDMP"), n("XMPC"), n("XMPD"), n("XMPC2"), n("XMPM")]
                  + [n(f"XM{kind}{bit}P") for bit in range(4) for kind in "RQI"]]))
 
 # resistors, and CCII2's gate-holding PMOS chain in its own well on IB
-rows.append(Row([[Resistor("c.XRNC", 4), Resistor("c.XRTB", 16), Resistor("c.XRM", 6)],
-                 [c(f"XMR{k}") for k in range(1, 9)]]))
+resistors = Row([[Resistor("c.XRNC", 4), Resistor("c.XRTB", 16), Resistor("c.XRM", 6)],
+                 [c(f"XMR{k}") for k in range(1, 9)]])
+rows.append(resistors)
 
 # CCII2 sinks and their bias, NMOS
-rows.append(Row([interdigitate("c", "XMN1", "XMN2", 11, "ABBA ABBA") + split("c", "XMB", 13) + [c("XMC1")]]))
+sinks = Row([interdigitate("c", "XMN1", "XMN2", 11, "ABBA ABBA") + split("c", "XMB", 13) + [c("XMC1")]])
+rows.append(sinks)
 rows.append(Row([interdigitate("c", "XMCN1", "XMCN2", 11, "ABBA") + interdigitate("c", "XM1", "XM2", 1, "ABBAAB BAABBA")
                  + [c("XMTD"), c("XMNC"), c("XMCL"), c("XMCD"), c("XSNC"), c("XSIB"), c("XSTB"), c("XSF")]]))
 rows.append(Row([split("c", "XMT", 28)]))
 
-# CCII2 PMOS: the mirror load and bias in the VDD well, then the main pair, whose two halves sit in
-# wells of their own (VDD and VDDO), so each run of like units is a group
+# CCII2 PMOS: the mirror load and bias in the VDD well, then the main pair and its cascodes, whose
+# two halves sit in wells of their own (VDD and VDDO), so each run of like units is a group
 rows.append(Row([interdigitate("c", "XML1", "XML2", 2, "ABBAAB BAABBA")
                  + [c("XMPC"), c("XMPC2"), c("XMPC3"), c("XSG"), c("XSD1"), c("XSPC")]]
-                + [interdigitate("c", "XMP1", "XMP2", 2, run) for run in ("A", "BB", "AA", "BB", "A")]))
-rows.append(Row([interdigitate("c", "XMCP1", "XMCP2", 2, run) for run in ("A", "BB", "AA", "BB", "A")]))
+                + [interdigitate("c", "XMP1", "XMP2", 2, run) for run in ("A", "BB", "AA", "BB", "A")]
+                + [interdigitate("c", "XMCP1", "XMCP2", 2, run) for run in ("A", "BB", "AA", "BB", "A")]))
 
 caps = [Cap("c.XCB"), Cap("c.XCM")]
 
 
-# every device drawn, whole
+# every device drawn, whole and once: a transistor by its fingers, a resistor or capacitor once
 
 counted = {}
-for row in rows:
-    for group in row.groups:
-        for part in group:
-            counted[part.key] = counted.get(part.key, 0) + (part.segments if part.kind == "r" else part.fingers)
-for cap in caps:
-    counted[cap.key] = 1
+for part in [part for row in rows for group in row.groups for part in group] + caps:
+    counted[part.key] = counted.get(part.key, 0) + (part.fingers if isinstance(part, Mos) else 1)
 for key, device in devices.items():
     want = device["ng"] if device["model"].startswith("sg13") else 1
-    if device["model"] in ("rppd", "rsil", "rhigh"):
-        want = counted.get(key, 0)
     if counted.get(key, 0) != want:
-        raise RuntimeError(f"{key} is drawn with {counted.get(key, 0)} of its {want} fingers")
+        raise RuntimeError(f"{key} is drawn {counted.get(key, 0)} times (fingers) against {want}")
 
 
 # trunks: every port, every net that leaves its row, every capacitor plate
@@ -516,8 +512,11 @@ for row in rows:
 for row in rows:
     row.wire(trunks)
 
-caps[0].draw(X0, y + 3.0, trunks, None, y + 3.0 + caps[0].size[1] + 3.0)
-caps[1].draw(X0 + caps[0].size[0] + 4.0, y + 3.0, trunks, y, y + 3.0 + caps[1].size[1] + 6.0)
+# the capacitors beside the rows that they span; their Metal5 straps pass over the rows, which use none
+y = resistors.y + 2.0
+x = max(row.right for row in rows if row.y < y + caps[1].size[1] + 8.0 and row.channel_top > y - 4.0) + 6.0
+caps[0].draw(x, y, trunks, None, y + caps[0].size[1] + 3.0)
+caps[1].draw(x + caps[0].size[0] + 4.0, y, trunks, y - 3.0, y + caps[1].size[1] + 6.0)
 trunks.draw()
 
 for row in rows:
@@ -526,3 +525,14 @@ for row in rows:
 os.makedirs(os.path.dirname(GDS), exist_ok=True)
 layout.write(GDS)
 print("wrote", GDS, top.dbbox())
+
+# picture for the datasheet, from the GDS just written
+if os.environ.get("VOLANT_PNG"):
+    view = pya.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.load_layout(GDS, True)
+    view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(os.environ["VOLANT_PNG"], 1000, 820)
+    print("wrote", os.environ["VOLANT_PNG"])
