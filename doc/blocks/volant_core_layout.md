@@ -1,0 +1,73 @@
+# volant_core layout
+
+The drawn core is CCII2 with the feedback network, the subcircuit `volant_core`. It is drawn by one KLayout script, `layout/volant_core.py`, from the kit's PCells (SG13_dev: pmos, nmos, cmim, rppd, rsil, rhigh, ntap1, ptap1). `make layout` runs it and writes `build/layout/volant_core.gds` together with the schematic that LVS compares it with. The script reads every device's model, W, L and finger count from `ip/volant_core.spice`, `ip/volant_ccii2.spice` and `ip/volant_feedback.spice`, so a resize there needs no edit in the script. Placement, the grouping into rows and the order of tracks are written out by hand. If a device is added to a netlist, or a finger count no longer splits into the units drawn, the script stops and names the device.
+
+![volant_core layout](../volant_core.png)
+
+## How it is built
+
+Devices stand in rows on a common baseline, with a wiring channel over each row. A transistor's even diffusion columns join a Metal1 bar under it, its odd columns a bar over it, and its gate fingers a poly strap whose contact sits to its left. Each of these three terminals leaves by a Metal2 stub straight up into the channel, where each net has one Metal3 track. Nets that leave their row, every port and every capacitor plate get a Metal4 trunk in the strip at the core's left edge, and the tracks run left to them. Metal5 and TopMetal1 carry only the MIM capacitors and their straps, which may therefore cross the rows. The script keeps a list of what it has drawn on Metal2 to Metal5 and stops on any two nets that come closer than the spacing rule.
+
+Every run of like devices in one row is a group with its own tie strip under it: a ptap1 strip for NMOS, an ntap1 strip (1 um wide, as NBL.a needs) in an N-well drawn over the whole group for PMOS. The strip keeps every diffusion well inside the latch-up distance and ends in a stub to the group's body net.
+
+## Placement
+
+| Row (bottom to top) | Contents |
+|---|---|
+| units | the CG resistor XRL (12 segments), the CG clamp and its dummies, the gate-line switches, then the unit array in its REF well |
+| coupling | the coupling devices XK over their units, then the replicas XMPR and XMPRB in the same well |
+| gate driver | bias mirror, VR steering pair, sink pair and its wake-up copy, decode NMOS; then the turn-around PMOS and the decode PMOS |
+| resistors | XRNC, XRTB and XRM in straight segments; CCII2's holding chain XMR1 to XMR8 in its own well on IB |
+| CCII2 sinks | XMN1 and XMN2, the IB diode XMB and XMC1 |
+| CCII2 cascodes | XMCN1 and XMCN2, the error amplifier pair XM1 and XM2, the cascode and tail bias, the clamp and the sleep switches |
+| CCII2 tail | XMT in 8 parts of 28 fingers |
+| CCII2 PMOS | the mirror load XML1 and XML2 with the cascode bias and sleep switches, then XMP1 and XMP2, then XMCP1 and XMCP2 |
+
+The capacitors XCB (C_bat) and XCM (Miller) stand beside the resistor and CCII2 rows. The gate lines LR and L0 to L3 and the node CG never leave the units' channel: the coupling devices' gates drop into it, and the line switches, the clamp and XRL sit at the unit row's end. Their capacitance to ground lowers the fraction of X2's swing that the units' gates follow (the note "Units' gates following X2 too little on the drawn core").
+
+## Matching
+
+Each unit is drawn as two halves of two fingers, and the halves stand in one row in this order, with the end dummies at both ends:
+
+    D1 15 7 14 3 13 6 12 1 11 5 10 2 9 4 8 0 | 0 8 4 9 2 10 5 11 1 12 6 13 3 14 7 15 D2
+
+Unit 0 (R2) holds the two middle places. Every other unit puts one half at the same distance on either side of the centre, so each unit, and each gain group (1: unit 1, 2: units 2 and 3, 4: units 4 to 7, 8: units 8 to 15), has its centroid on R2's. All units, their coupling devices and the replicas share one N-well on REF. Each coupling device is drawn as two one-finger halves, each placed over the unit half of the same unit, so a line's coupling follows its units along the row.
+
+The matched pairs of CCII2 are interdigitated in common-centroid order (A and B are the two devices):
+
+| Pair | Units | Order |
+|---|---|---|
+| XM1, XM2 (error amplifier) | 1 finger | ABBAAB BAABBA |
+| XML1, XML2 (mirror load) | 2 fingers | ABBAAB BAABBA |
+| XMN1, XMN2 (sinks) | 11 fingers | ABBA ABBA |
+| XMCN1, XMCN2 (sink cascodes) | 11 fingers | ABBA |
+| XMP1, XMP2 (main PMOS) | 2 fingers | A BB AA BB A |
+| XMCP1, XMCP2 (PMOS cascodes) | 2 fingers | A BB AA BB A |
+
+XMP1 and XMCP1 have their bodies on VDD and XMP2 and XMCP2 on VDDO, so each run of like units in those two rows has its own well and tie.
+
+## Ports
+
+Every port of `volant_core` is a labelled Metal4 trunk (label and pin on 50/25 and 50/2) at the core's left edge: VDD, VSS, VDDO, REF, IOUT, X2, X2_S, X2_N, X1, Y2, VR, G0 to G3, IB2, IB3, PD, PDB, CLAMP and CLAMPB. X2 (CCII2's output), X2_S (its sense input) and X2_N (the network's end of R1 and R2) are three separate nets in the core, each in one piece, and the level above joins them. They are therefore three ports and need no `joined` entry, which is for one port drawn in several pieces.
+
+## Results
+
+`make layout`, then `signoff run signoff/volant_core.toml` (its own configuration, kind analog, the corners tt, ss_cold and ff_hot). Its rows use the bench `benches/core_gain.sp`: the core alone at n = 15 with VR at VDD, REF at 0.55 VDD through 20 ohm, X1 on REF, Y2 driven through 1 kohm, both bias currents from sources and the specification's load.
+
+| Check or figure | Result |
+|---|---|
+| DRC, the kit's KLayout decks (main and maximal, density and antenna rules not run) | no violation |
+| LVS, Magic and netgen | 135 devices and 21 ports match |
+| Area | 69,623 um2 (325 x 215 um) |
+| gate_coupling: R2's gate line over X2, both against REF, 1 MHz | 0.6057 (ss_cold), 0.6070 (tt), 0.6079 (ff_hot); limits 0.602 to 0.618; schematic 0.6157 to 0.6175 |
+| operating_point: CCII2's QFG and CG from their bias levels | 1.1 mV (ss_cold) to 3.6 mV (ff_hot); limit 5 mV |
+
+The gate-coupling row is the core's figure that the layout moves: line capacitance to ground lowers it. The units' gates must follow X2 by m/2 (about 0.61) to cancel the network's second harmonic. That harmonic scales with the distance from m/2 and is -32 dB at a = 0.5 with 75 mV on X2, so the plan's budget of -55 dB for the network allows 0.008 either side.
+
+The bench also prints, without a row, the core's current gain IOUT / I(R2) against 1 + n: -0.011 dB at 100 kHz, and +0.68 (ff_hot) to +0.91 dB (ss_cold) at 10 MHz, where the current into X2's own capacitance reaches IOUT but not R2.
+
+The closed-loop bandwidth on the extracted core was also run by hand, outside sign-off: the `ac` deck that `signoff sim signoff/volant.toml ac` writes, with the extracted `volant_core` in place of the schematic one. It gave 12.72 MHz (tt), 11.08 MHz (ss_cold) and 15.35 MHz (ff_hot) at n = 15, against 12.99, 11.31 and 15.89 MHz with the schematic core and its estimated wire loads. These are not sign-off figures: `signoff/volant.toml` still simulates the schematic core.
+
+## Notes for the netlists
+
+LVS compares the layout with the three netlists less their estimated wire loads (the `Cw_` lines), which are ideal capacitors that no layout can hold. `make layout` writes that copy to `build/layout/volant_core.spice`. The extraction holds about 3.1 pF of wiring in all, against about 0.2 pF of estimates, because Magic also counts the Metal1-to-gate coupling inside each device. The largest are X2_N (381 fF against 30 fF estimated), the gate line L3 (242 against 15), CCII2's TB (199 against 5), FOOT (174 against 5), TAIL (162 against 5), QFG (153 against 5) and G (145 against 10).
