@@ -392,7 +392,7 @@ class Cap:
         w, h = self.size
         place(self.cell, x, y)
         drawn["m5"].append((bottom_net, pya.DBox(x - 0.6, y - 0.6, x + w + 0.6, y + h + 0.6)))
-        # bottom plate: a strap from the plate's left edge (or under the caps to its left)
+        # bottom plate, straight left or under the capacitor to its left
         if bottom_y is None:
             wire("m5", bottom_net, trunks.x(bottom_net) - 1.0, y + h / 2 - 1.0, x - 0.6, y + h / 2 + 1.0)
             trunks.reach(bottom_net, y + h / 2)
@@ -429,11 +429,9 @@ UNITS = unit_order()
 
 rows = []
 
-# feedback units with their end dummies, one N-well on REF, after the common gate node's resistor,
-# clamp and line switches.
-# The gate lines stay in the units' channel: their switches sit at the row's end, and each coupling
-# device's gate drops to its line there. Line capacitance to ground lowers the fraction of X2's
-# swing that the gates follow.
+# unit array in its REF well, after CG's resistor, clamp and line switches
+# The gate lines and CG stay in this row's channel, and each coupling device's gate drops into it,
+# because line capacitance to ground lowers the fraction of X2's swing that the gates follow.
 LINES = ["n.LR", "n.L0", "n.L1", "n.L2", "n.L3"]
 units = Row([[Resistor("n.XRL", 12)],
              [n("XMCL"), n("XMCD1"), n("XMCD2"), n("XMSR"), n("XMS0"), n("XMS1"), n("XMS2"), n("XMS3")],
@@ -476,7 +474,7 @@ rows.append(Row([interdigitate("c", "XML1", "XML2", 2, "ABBAAB BAABBA")
 caps = [Cap("c.XCB"), Cap("c.XCM")]
 
 
-# every device drawn, whole and once: a transistor by its fingers, a resistor or capacitor once
+# every device drawn whole, and once
 
 counted = {}
 for part in [part for row in rows for group in row.groups for part in group] + caps:
@@ -512,7 +510,7 @@ for row in rows:
 for row in rows:
     row.wire(trunks)
 
-# the capacitors beside the rows that they span; their Metal5 straps pass over the rows, which use none
+# capacitors beside the rows they span; their Metal5 straps may cross rows, which use no Metal5
 y = resistors.y + 2.0
 x = max(row.right for row in rows if row.y < y + caps[1].size[1] + 8.0 and row.channel_top > y - 4.0) + 6.0
 caps[0].draw(x, y, trunks, None, y + caps[0].size[1] + 3.0)
