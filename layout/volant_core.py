@@ -431,18 +431,19 @@ rows = []
 
 # unit array in its REF well, after CG's resistor, clamp and line switches
 # The gate lines and CG stay in this row's channel, and each coupling device's gate drops into it,
-# because line capacitance to ground lowers the fraction of X2's swing that the gates follow.
+# because line capacitance to ground lowers the fraction of X2's swing that the gates follow. X2_N
+# has one track, between the lines and CG, which both follow it.
 LINES = ["n.LR", "n.L0", "n.L1", "n.L2", "n.L3"]
 units = Row([[Resistor("n.XRL", 12)],
              [n("XMCL"), n("XMCD1"), n("XMCD2"), n("XMSR"), n("XMS0"), n("XMS1"), n("XMS2"), n("XMS3")],
              [n("XMOR"), n("XMO0"), n("XMO1"), n("XMO2"), n("XMO3")],
              [n("XUD1")] + [n(name, 2, even="d") for name in UNITS] + [n("XUD2")]],
-            order=["REF", "VDD", "X1", "n.LR", "n.L0", "n.L1", "n.L2", "n.L3", "X2_N"])
+            order=["VSS", "REF", "VDD", "X1", "n.LR", "n.L0", "n.L1", "n.L2", "n.L3", "X2_N", "n.CG"])
 rows.append(units)
 
 # coupling devices over their units' halves, then the gate driver's replicas in the same well
 coupling = Row([[n(name.replace("XU", "XK"), 1) for name in UNITS] + [n("XMPR"), n("XMPRB")]],
-               down=LINES)
+               down=LINES + ["X2_N"])
 rows.append(coupling)
 
 # gate driver and decode, NMOS then PMOS
