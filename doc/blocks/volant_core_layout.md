@@ -23,7 +23,7 @@ Every run of like devices in one row is a group with its own tie strip under it:
 | CCII2 tail | XMT in 8 parts of 28 fingers |
 | CCII2 PMOS | the mirror load XML1 and XML2 with the cascode bias and sleep switches, then XMP1 and XMP2, then XMCP1 and XMCP2 |
 
-The capacitors XCB (C_bat) and XCM (Miller) stand beside the resistor and CCII2 rows. The gate lines LR and L0 to L3 and the node CG never leave the units' channel: the coupling devices' gates drop into it, and the line switches, the clamp and XRL sit at the unit row's end. Their capacitance to ground lowers the fraction of X2's swing that the units' gates follow (the note "Units' gates following X2 too little on the drawn core").
+The capacitors XCB (C_bat) and XCM (Miller) stand beside the resistor and CCII2 rows. The gate lines LR and L0 to L3 and the node CG never leave the units' channel: the coupling devices' gates drop into it, and the line switches, the clamp and XRL sit at the unit row's end. X2_N has a single track there, between the lines and CG, which both follow it, and the coupling devices' diffusions drop to it as well. Their capacitance to ground lowers the fraction of X2's swing that the units' gates follow (the note "Units' gates following X2 too little on the drawn core").
 
 ## Matching
 
@@ -58,16 +58,16 @@ Every port of `volant_core` is a labelled Metal4 trunk (label and pin on 50/25 a
 |---|---|
 | DRC, the kit's KLayout decks (main and maximal, density and antenna rules not run) | no violation |
 | LVS, Magic and netgen | 135 devices and 21 ports match |
-| Area | 69,623 um2 (325 x 215 um) |
-| gate_coupling: R2's gate line over X2, both against REF, 1 MHz | 0.6057 (ss_cold), 0.6070 (tt), 0.6079 (ff_hot); limits 0.602 to 0.618; schematic 0.6157 to 0.6175 |
+| Area | 69,363 um2 (325 x 214 um) |
+| gate_coupling: R2's gate line over X2, both against REF, 1 MHz | 0.6071 (ss_cold), 0.6084 (tt), 0.6092 (ff_hot); limits 0.602 to 0.618; schematic 0.6157 to 0.6175 |
 | operating_point: CCII2's QFG and CG from their bias levels | 1.1 mV (ss_cold) to 3.6 mV (ff_hot); limit 5 mV |
 
 The gate-coupling row is the core's figure that the layout moves: line capacitance to ground lowers it. The units' gates must follow X2 by m/2 (about 0.61) to cancel the network's second harmonic. That harmonic scales with the distance from m/2 and is -32 dB at a = 0.5 with 75 mV on X2, so the plan's budget of -55 dB for the network allows 0.008 either side.
 
-The bench also prints, without a row, the core's current gain IOUT / I(R2) against 1 + n: -0.011 dB at 100 kHz, and +0.68 (ff_hot) to +0.91 dB (ss_cold) at 10 MHz, where the current into X2's own capacitance reaches IOUT but not R2.
+The bench also prints, without a row, the core's current gain IOUT / I(R2) against 1 + n: -0.007 to -0.012 dB at 100 kHz, and +0.68 (ff_hot) to +0.91 dB (ss_cold) at 10 MHz, where the current into X2's own capacitance reaches IOUT but not R2.
 
-The closed-loop bandwidth on the extracted core was also run by hand, outside sign-off: the `ac` deck that `signoff sim signoff/volant.toml ac` writes, with the extracted `volant_core` in place of the schematic one. It gave 12.72 MHz (tt), 11.08 MHz (ss_cold) and 15.35 MHz (ff_hot) at n = 15, against 12.99, 11.31 and 15.89 MHz with the schematic core and its estimated wire loads. These are not sign-off figures: `signoff/volant.toml` still simulates the schematic core.
+The closed-loop bandwidth on the extracted core was also run by hand, outside sign-off: the `ac` deck that `signoff sim signoff/volant.toml ac` writes, with the extracted `volant_core` in place of the schematic one. It gave 12.71 MHz (tt), 11.07 MHz (ss_cold) and 15.34 MHz (ff_hot) at n = 15, against 12.99, 11.31 and 15.89 MHz with the schematic core and its estimated wire loads. At n = 0 the same deck at tt gave 45.0 MHz with 7.5 dB of peaking at 20 MHz, against 33.5 MHz and 5.9 dB on the schematic, so the extraction lowers the outer loop's margin at n = 0 and widens the bandwidth ratio. Removing the extracted capacitors of X2_N alone brings n = 0 back to 37.9 MHz. These are not sign-off figures: `signoff/volant.toml` still simulates the schematic core.
 
 ## Notes for the netlists
 
-LVS compares the layout with the three netlists less their estimated wire loads (the `Cw_` lines), which are ideal capacitors that no layout can hold. `make layout` writes that copy to `build/layout/volant_core.spice`. The extraction holds about 3.1 pF of wiring in all, against about 0.2 pF of estimates, because Magic also counts the Metal1-to-gate coupling inside each device. The largest are X2_N (381 fF against 30 fF estimated), the gate line L3 (242 against 15), CCII2's TB (199 against 5), FOOT (174 against 5), TAIL (162 against 5), QFG (153 against 5) and G (145 against 10).
+LVS compares the layout with the three netlists less their estimated wire loads (the `Cw_` lines), which are ideal capacitors that no layout can hold. `make layout` writes that copy to `build/layout/volant_core.spice`. The extraction holds about 3.1 pF of wiring in all, against about 0.2 pF of estimates, because Magic also counts the Metal1-to-gate coupling inside each device. The largest are X2_N (360 fF against 30 fF estimated, mostly to the gate lines and REF), the gate line L3 (246 against 15), CCII2's TB (201 against 5), FOOT (173 against 5), TAIL (160 against 5), QFG (151 against 5) and G (146 against 10).
