@@ -66,7 +66,15 @@ The gate-coupling row is the core's figure that the layout moves: line capacitan
 
 The bench also prints, without a row, the core's current gain IOUT / I(R2) against 1 + n: -0.007 to -0.012 dB at 100 kHz, and +0.68 (ff_hot) to +0.91 dB (ss_cold) at 10 MHz, where the current into X2's own capacitance reaches IOUT but not R2.
 
-The closed-loop bandwidth on the extracted core was also run by hand, outside sign-off: the `ac` deck that `signoff sim signoff/volant.toml ac` writes, with the extracted `volant_core` in place of the schematic one. It gave 12.71 MHz (tt), 11.07 MHz (ss_cold) and 15.34 MHz (ff_hot) at n = 15, against 12.99, 11.31 and 15.89 MHz with the schematic core and its estimated wire loads. At n = 0 the same deck at tt gave 45.0 MHz with 7.5 dB of peaking at 20 MHz, against 33.5 MHz and 5.9 dB on the schematic, so the extraction lowers the outer loop's margin at n = 0 and widens the bandwidth ratio. Removing the extracted capacitors of X2_N alone brings n = 0 back to 37.9 MHz. These are not sign-off figures: `signoff/volant.toml` still simulates the schematic core.
+The closed-loop bandwidth on the extracted core was also run by hand, outside sign-off: the `ac` deck that `signoff sim signoff/volant.toml ac` writes, with the extracted `volant_core` in place of the schematic one. It gave 12.71 MHz (tt), 11.07 MHz (ss_cold) and 15.34 MHz (ff_hot) at n = 15, against 12.99, 11.31 and 15.89 MHz with the schematic core and its estimated wire loads. At n = 0 the same deck at tt gave 45.0 MHz with 7.5 dB of peaking at 20 MHz, against 33.5 MHz and 5.9 dB on the schematic, so the extraction lowers the outer loop's margin at n = 0 and widens the bandwidth ratio. Removing the extracted capacitors of X2_N alone brings n = 0 back to 37.9 MHz (the note "Wider n = 0 bandwidth on the extracted core"). The `gain` deck, rerun the same way, gave these figures:
+
+| Figure | tt | ff_hot | tt, schematic core |
+|---|---|---|---|
+| gain error, worst of 16 settings and both ends of VR | 0.327 dB | 0.493 dB | 0.327 dB |
+| bandwidth ratio, VR at the top | 3.62 | 3.39 | 2.58 |
+| lowest and highest bandwidth | 12.70, 46.0 MHz | 15.34, 52.0 MHz | 12.99, 33.6 MHz |
+
+At ss_cold the drawing before the last change to X2_N's track gave 0.188 dB and 3.39. None of these are sign-off figures: `signoff/volant.toml` still simulates the schematic core.
 
 ## Notes for the netlists
 

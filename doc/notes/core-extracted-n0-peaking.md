@@ -1,0 +1,16 @@
+# Wider n = 0 bandwidth on the extracted core (open)
+
+Seen: with the extracted core in place of the schematic one (decks of `signoff sim
+signoff/volant.toml` rerun by hand), the `gain` bench gave a bandwidth ratio of 3.62 at tt and 3.39
+at ff_hot, against 2.58 at tt on the schematic. The bandwidth at n = 15 moved little (12.70 against
+12.99 MHz at tt), but n = 0 went from 33.6 to 46.0 MHz at tt, and its peaking from 5.9 to 7.5 dB
+at 20 MHz. The gain error stayed where it was (0.327 dB at tt, 0.493 dB at ff_hot).
+
+Cause: X2_N carries 360 fF of extracted capacitance against the 30 fF estimate, most of it the
+units' and coupling devices' own Metal1-to-gate coupling to the gate lines (which sit on VDD when
+off, as at n = 0) and to REF. Removing X2_N's extracted capacitors alone gives 37.9 MHz at n = 0;
+CCII2's inner nodes (TAIL, TB, FOOT, G and QFG, each 10 to 40 times their estimates) give the rest.
+
+Fix: open. The drawing already gives X2_N a single track between nets that follow it. The outer
+loop at n = 0 has to be designed for the extracted load on X2, and the bandwidth ratio, already an
+open row, stays open on the extraction.
