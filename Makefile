@@ -9,6 +9,8 @@ STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/volant.toml
+# every configuration in signoff/: the drawn core's is short, so it runs first
+CONFIGS := signoff/volant_core.toml $(CONFIG)
 
 SEQUENCER_PORTS := CLK=clk PD=pd G0=g[0] G1=g[1] G2=g[2] G3=g[3] CLAMP=clamp READY=ready
 
@@ -37,9 +39,10 @@ ip-netlist: build/syn/volant_sequencer.spice
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
-	$(SIGNOFF) validate $(CONFIG)
-	$(SIGNOFF) run $(CONFIG)
+# each configuration ends in its own verdict; make fails if any of them fails
+signoff: all layout
+	for config in $(CONFIGS); do $(SIGNOFF) validate $$config || exit 1; done
+	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 check: test signoff
 

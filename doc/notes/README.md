@@ -33,3 +33,5 @@ macro figures come from the sign-off benches.
 | [network-vr-steering](network-vr-steering.md) | feedback network |
 | [network-sink-headroom](network-sink-headroom.md) | feedback network |
 | [network-r2-zero](network-r2-zero.md) | outer loop, CCII2 (open) |
+| [core-gate-line-coupling](core-gate-line-coupling.md) | drawn core |
+| [core-extracted-n0-peaking](core-extracted-n0-peaking.md) | drawn core (open) |
