@@ -1,4 +1,4 @@
-"""Figures of the cycle bench: gain steps and a sleep while awake, n = 0 and 15, 10 uA drawn.
+"""Figures of the cycle bench: gain steps and a sleep while awake, n = 15 and 0, 10 uA drawn.
 
 Run after the deck as `python3 -m measure.cycle`. Every settling time is taken against the level
 of another period at the same gain, so no record is its own reference.
@@ -13,10 +13,10 @@ from .wrdata import MeasureError, read, vector
 
 # event times of benches/cycle.sp
 WAKE = 0.5e-6
-STEP_UP = 4.0e-6
+STEP_DOWN = 4.0e-6
 SLEEP = 7.5e-6
 REWAKE = 9.0e-6
-STEP_DOWN = 12.5e-6
+STEP_UP = 12.5e-6
 END = 16.0e-6
 
 # the output's level over the last half microsecond before the next event
@@ -41,20 +41,20 @@ def figures(data, path="cycle.txt"):
     supply = float(np.max(vector(data, "v(vdd)", path)))
     ready = vector(data, "v(ready)", path)
 
-    gain_0_first = level(time, current, STEP_UP)
-    gain_15_first = level(time, current, SLEEP)
-    gain_15_second = level(time, current, STEP_DOWN)
-    gain_0_second = level(time, current, END)
+    gain_15_first = level(time, current, STEP_DOWN)
+    gain_0_first = level(time, current, SLEEP)
+    gain_0_second = level(time, current, STEP_UP)
+    gain_15_second = level(time, current, END)
     if abs(gain_15_first) < 5 * abs(gain_0_first):
         raise MeasureError(f"{path}: the output at n = 15 ({gain_15_first * 1e6:.1f} uA) is not "
                            f"the gain step above n = 0 ({gain_0_first * 1e6:.1f} uA)")
 
     # (event, end of its period, reference from another period at the same gain)
     periods = {
-        "wake": (WAKE, STEP_UP, gain_0_second),
-        "step_up": (STEP_UP, SLEEP, gain_15_second),
-        "rewake": (REWAKE, STEP_DOWN, gain_15_first),
-        "step_down": (STEP_DOWN, END, gain_0_first),
+        "wake": (WAKE, STEP_DOWN, gain_15_second),
+        "step_down": (STEP_DOWN, SLEEP, gain_0_second),
+        "rewake": (REWAKE, STEP_UP, gain_0_first),
+        "step_up": (STEP_UP, END, gain_15_first),
     }
     result = {}
     worst_gate = 0.0
@@ -75,9 +75,9 @@ def figures(data, path="cycle.txt"):
     return {
         "step_settle_us": max(result["step_up_settle_us"], result["step_down_settle_us"]),
         "rewake_settle_us": result["rewake_settle_us"],
-        "wake_n0_settle_us": result["wake_settle_us"],
-        "rewake_shift_ua": abs(gain_15_second - gain_15_first) * 1e6,
-        "gain_0_shift_ua": abs(gain_0_second - gain_0_first) * 1e6,
+        "wake_settle_us": result["wake_settle_us"],
+        "rewake_shift_ua": abs(gain_0_second - gain_0_first) * 1e6,
+        "gain_15_shift_ua": abs(gain_15_second - gain_15_first) * 1e6,
         "qfg_ready_error_mv": worst_gate * 1e3,
     }
 

@@ -10,18 +10,20 @@ GATES = ("xdut.xanalog.xbias.gp", "xdut.xanalog.xbias.vbpq", "xdut.xanalog.xccii
          "xdut.xanalog.xcore.xnet.cg", "xdut.xanalog.xcore.xnet.vg")
 
 
-def record(taus=(TAU, TAU, TAU, TAU), ready_delay=2.5e-6, levels=(-10e-6, -160e-6),
+def record(taus=(TAU, TAU, TAU, TAU), ready_delay=2.5e-6, levels=(-160e-6, -10e-6),
            rewake_level=None, gate_error=2e-3):
-    """A synthetic cycle record: the output moves exponentially to each period's level."""
+    """A synthetic cycle record: the output moves exponentially to each period's level.
+
+    levels: the output at n = 15 and at n = 0; rewake_level: at n = 0 after the sleep."""
     time = np.linspace(0, cycle.END, 32001)
-    low, high = levels
-    second_high = high if rewake_level is None else rewake_level
+    high, low = levels
+    second_low = low if rewake_level is None else rewake_level
     # (start, level before, level after, time constant) of each event
-    events = ((cycle.WAKE, 0.0, low, taus[0]), (cycle.STEP_UP, low, high, taus[1]),
-              (cycle.REWAKE, 0.0, second_high, taus[2]), (cycle.STEP_DOWN, second_high, low, taus[3]))
+    events = ((cycle.WAKE, 0.0, high, taus[0]), (cycle.STEP_DOWN, high, low, taus[1]),
+              (cycle.REWAKE, 0.0, second_low, taus[2]), (cycle.STEP_UP, second_low, high, taus[3]))
     current = np.zeros_like(time)
     ready = np.zeros_like(time)
-    for (start, before, after, tau), stop in zip(events, (cycle.STEP_UP, cycle.SLEEP, cycle.STEP_DOWN,
+    for (start, before, after, tau), stop in zip(events, (cycle.STEP_DOWN, cycle.SLEEP, cycle.STEP_UP,
                                                           2 * cycle.END)):
         window = (time >= start) & (time < stop)
         current[window] = after + (before - after) * np.exp(-(time[window] - start) / tau)
@@ -36,28 +38,28 @@ def record(taus=(TAU, TAU, TAU, TAU), ready_delay=2.5e-6, levels=(-10e-6, -160e-
 
 def test_settling_times_of_known_steps():
     result = cycle.figures(record(taus=(0.1e-6, 0.2e-6, 0.3e-6, 0.15e-6)))
-    assert result["wake_n0_settle_us"] == pytest.approx(0.1 * np.log(10 / 3), rel=0.02)
+    assert result["wake_settle_us"] == pytest.approx(0.1 * np.log(160 / 3), rel=0.02)
     assert result["step_settle_us"] == pytest.approx(0.2 * np.log(150 / 3), rel=0.02)
-    assert result["rewake_settle_us"] == pytest.approx(0.3 * np.log(160 / 3), rel=0.02)
+    assert result["rewake_settle_us"] == pytest.approx(0.3 * np.log(10 / 3), rel=0.02)
 
 
 def test_worst_step_in_both_orders():
-    up = cycle.figures(record(taus=(TAU, 0.3e-6, TAU, 0.1e-6)))["step_settle_us"]
-    down = cycle.figures(record(taus=(TAU, 0.1e-6, TAU, 0.3e-6)))["step_settle_us"]
-    assert up == pytest.approx(0.3 * np.log(150 / 3), rel=0.02)
+    down = cycle.figures(record(taus=(TAU, 0.3e-6, TAU, 0.1e-6)))["step_settle_us"]
+    up = cycle.figures(record(taus=(TAU, 0.1e-6, TAU, 0.3e-6)))["step_settle_us"]
     assert down == pytest.approx(0.3 * np.log(150 / 3), rel=0.02)
+    assert up == pytest.approx(0.3 * np.log(150 / 3), rel=0.02)
 
 
 def test_rewake_level_against_the_first_period():
-    result = cycle.figures(record(rewake_level=-161.5e-6))
+    result = cycle.figures(record(rewake_level=-11.5e-6))
     assert result["rewake_shift_ua"] == pytest.approx(1.5, rel=1e-3)
-    assert result["gain_0_shift_ua"] == pytest.approx(0.0, abs=1e-3)
+    assert result["gain_15_shift_ua"] == pytest.approx(0.0, abs=1e-3)
 
 
 def test_rewake_off_its_level_does_not_settle():
-    # 10 uA away from the first period's level: never within 3 uA of it
+    # 5 uA away from the first period's level: never within 3 uA of it
     with pytest.raises(MeasureError):
-        cycle.figures(record(rewake_level=-170e-6))
+        cycle.figures(record(rewake_level=-15e-6))
 
 
 def test_gate_error_after_ready():
@@ -76,7 +78,7 @@ def test_ready_missing_fails():
 
 def test_no_gain_step_fails():
     with pytest.raises(MeasureError, match="not the gain step"):
-        cycle.figures(record(levels=(-10e-6, -12e-6)))
+        cycle.figures(record(levels=(-12e-6, -10e-6)))
 
 
 def test_missing_vector_fails():
