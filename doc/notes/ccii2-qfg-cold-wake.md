@@ -16,5 +16,15 @@ Cause: not analysed yet. The clamp switch (0.3/0.13 um NMOS passing IB) is weake
 and the battery capacitor's driven plate is still moving when the clamp opens, so the battery
 keeps a wrong voltage.
 
-Fix: open. Candidates are a clamp switch that holds the gate against the driven plate at ss_cold
-and a clamp interval that ends after CCII2's loop has settled there.
+With the odd holding element and the clamp on its own gate (the note "Holding element's gate off
+its level after a wake-up"), the distance from READY on fell to 38 to 39 mV in `system` at
+ss_cold, and 44 mV in `startup`. During the clamp the gate now stays 15 to 50 mV below IB, and IB
+itself falls from 0.33 to 0.03 V about 1 us after PD falls; at the release the gate steps by
+about 140 mV, then recovers to 4.6 mV by 12 us. That recovery is slow enough that the output
+6 us after PD falls is still 1.2 uA from its later level, so the wake row gets no settling time
+at ss_cold. That the clamp draws C_bat's charge from IB's 10 uA, and so pulls IB down, is
+inferred from these waveforms, not shown.
+
+Fix: open. Candidates are a clamp onto a stiffer copy of the bias than IB, a clamp switch that
+holds the gate against the driven plate at ss_cold, and a clamp interval that ends after CCII2's
+loop has settled there.
