@@ -441,38 +441,47 @@ units = Row([[Resistor("n.XRL", 12)],
             order=["VSS", "REF", "VDD", "X1", "n.LR", "n.L0", "n.L1", "n.L2", "n.L3", "X2_N", "n.CG"])
 rows.append(units)
 
-# coupling devices over their units' halves, then the gate driver's replicas in the same well
-coupling = Row([[n(name.replace("XU", "XK"), 1) for name in UNITS] + [n("XMPR"), n("XMPRB")]],
+# coupling devices over their units' halves, then the gate driver's replica in the same well
+coupling = Row([[n(name.replace("XU", "XK"), 1) for name in UNITS] + [n("XMPR")]],
                down=LINES + ["X2_N"])
 rows.append(coupling)
 
-# gate driver and decode, NMOS then PMOS
-rows.append(Row([[n("XMNB"), n("XMNT"), n("XMNBS"), n("XMNV"), n("XMNA"), n("XMNSS"),
-                  n("XMND"), n("XMNS"), n("XMNDW"), n("XMNSW"), n("XMNDS"), n("XMNSB"), n("XMNBW"), n("XMBJ")]
+# gate driver and decode: the bias input, the sinks, the replica's follower and its load, the
+# wake boost, the decode NMOS; then the PMOS copies and their switches with the decode PMOS in the
+# VDD well, and the steering pair in a well of its own on TAILS
+rows.append(Row([[n("XMNB"), n("XMNT"), n("XMNBS"), n("XMNSS"), n("XMND"), n("XMNDW"), n("XMNDS"),
+                  n("XMNS"), n("XMNSW"), n("XMF"), n("XMNP"), n("XMNPW"), n("XMNB4"), n("XMNBW"), n("XMFB")]
                  + [n(f"XM{kind}{bit}N") for bit in range(4) for kind in "RQI"],
-                 [n("XMPDMP"), n("XMPC"), n("XMPD"), n("XMPC2"), n("XMPM")]
-                 + [n(f"XM{kind}{bit}P") for bit in range(4) for kind in "RQI"]]))
+                 [n("XMPC"), n("XMPB"), n("XMPCT"), n("XMPT"), n("XMPCF"), n("XMPF"), n("XMPCL"), n("XMPL"),
+                  n("XMPFS"), n("XMPFB")]
+                 + [n(f"XM{kind}{bit}P") for bit in range(4) for kind in "RQI"],
+                 [n("XMPA"), n("XMPV")]]))
 
-# resistors, and CCII2's gate-holding PMOS chain in its own well on IB
-resistors = Row([[Resistor("c.XRNC", 4), Resistor("c.XRTB", 16), Resistor("c.XRM", 6)],
-                 [c(f"XMR{k}") for k in range(1, 9)]])
+# resistors of CCII2 and of the gate driver, and CCII2's holding element in its own well on HM
+resistors = Row([[Resistor("c.XRNC", 4), Resistor("c.XRTB", 16), Resistor("c.XRM", 6), Resistor("c.XRPW", 7)],
+                 [Resistor("n.XRL2", 11), Resistor("n.XRSA", 2), Resistor("n.XRSV", 2)],
+                 [c("XMH"), c("XMHA"), c("XMHB"), c("XMHM")]])
 rows.append(resistors)
 
 # CCII2 sinks and their bias, NMOS
-sinks = Row([interdigitate("c", "XMN1", "XMN2", 11, "ABBA ABBA") + split("c", "XMB", 13) + [c("XMC1")]])
+sinks = Row([interdigitate("c", "XMN1", "XMN2", 11, "ABBA ABBA") + split("c", "XMB", 13) + [c("XMC1"), c("XMC2")]])
 rows.append(sinks)
 rows.append(Row([interdigitate("c", "XMCN1", "XMCN2", 11, "ABBA") + interdigitate("c", "XM1", "XM2", 1, "ABBAAB BAABBA")
-                 + [c("XMTD"), c("XMNC"), c("XMCL"), c("XMCD"), c("XSNC"), c("XSIB"), c("XSTB"), c("XSF")]]))
+                 + [c("XMTD"), c("XMNC"), c("XMCL"), c("XMCD"), c("XMCG"), c("XSNC"), c("XSIB"), c("XSTB"), c("XSF"),
+                    c("XMHF"), c("XMHS"), c("XMHT")]]))
 rows.append(Row([split("c", "XMT", 28)]))
 
 # CCII2 PMOS: the mirror load and bias in the VDD well, then the main pair and its cascodes, whose
 # two halves sit in wells of their own (VDD and VDDO), so each run of like units is a group
 rows.append(Row([interdigitate("c", "XML1", "XML2", 2, "ABBAAB BAABBA")
-                 + [c("XMPC"), c("XMPC2"), c("XMPC3"), c("XSG"), c("XSD1"), c("XSPC")]]
+                 + [c("XMPC"), c("XMPC2"), c("XMPC3"), c("XMPW"), c("XSG"), c("XSD1"), c("XSPC"), c("XSPB")]]
                 + [interdigitate("c", "XMP1", "XMP2", 2, run) for run in ("A", "BB", "AA", "BB", "A")]
                 + [interdigitate("c", "XMCP1", "XMCP2", 2, run) for run in ("A", "BB", "AA", "BB", "A")]))
 
-caps = [Cap("c.XCB"), Cap("c.XCM")]
+# the three 4 pF capacitors in one row, CCII2's holding capacitors in a row over them
+big_caps = [Cap("c.XCB"), Cap("c.XCM"), Cap("n.XCRD")]
+small_caps = [Cap("c.XCH1"), Cap("c.XCH2"), Cap("c.XCHG"), Cap("c.XCHF")]
+caps = big_caps + small_caps
 
 
 # every device drawn whole, and once
@@ -512,10 +521,26 @@ for row in rows:
     row.wire(trunks)
 
 # capacitors beside the rows they span; their Metal5 straps may cross rows, which use no Metal5
+# In a row of capacitors the first one's bottom plate goes straight left; each further one drops
+# to a strap 3 um lower than the last, under the capacitors to its left, and each top plate rises
+# to a strap 3 um higher than the last, so that no two straps cross.
+LEVEL = 3.0
+
+
+def cap_row(row_caps, x, y):
+    height = max(cap.size[1] for cap in row_caps)
+    for number, cap in enumerate(row_caps):
+        cap.draw(x, y, trunks, None if number == 0 else y - LEVEL * number, y + height + LEVEL * (number + 1))
+        x += cap.size[0] + 4.0
+    return y + height + LEVEL * len(row_caps)
+
+
 y = resistors.y + 2.0
-x = max(row.right for row in rows if row.y < y + caps[1].size[1] + 8.0 and row.channel_top > y - 4.0) + 6.0
-caps[0].draw(x, y, trunks, None, y + caps[0].size[1] + 3.0)
-caps[1].draw(x + caps[0].size[0] + 4.0, y, trunks, y - 3.0, y + caps[1].size[1] + 6.0)
+small_y = y + max(cap.size[1] for cap in big_caps) + LEVEL * (len(big_caps) + len(small_caps)) + 4.0
+cap_top = small_y + max(cap.size[1] for cap in small_caps) + LEVEL * (len(small_caps) + 1)
+x = max(row.right for row in rows if row.y < cap_top and row.channel_top > y - LEVEL * len(big_caps) - 2.0) + 6.0
+cap_row(big_caps, x, y)
+cap_row(small_caps, x, small_y)
 trunks.draw()
 
 for row in rows:
