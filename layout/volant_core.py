@@ -535,12 +535,16 @@ def cap_row(row_caps, x, y):
     return y + height + LEVEL * len(row_caps)
 
 
+def beside(row_caps, y):
+    """Left edge for a row of capacitors beside the rows that their plates span (with their ties)."""
+    low, high = y - 1.6, y + max(cap.size[1] for cap in row_caps) + 1.6
+    return max(row.right for row in rows if row.y - 2.2 < high and row.channel_top > low) + 6.0
+
+
 y = resistors.y + 2.0
-small_y = y + max(cap.size[1] for cap in big_caps) + LEVEL * (len(big_caps) + len(small_caps)) + 4.0
-cap_top = small_y + max(cap.size[1] for cap in small_caps) + LEVEL * (len(small_caps) + 1)
-x = max(row.right for row in rows if row.y < cap_top and row.channel_top > y - LEVEL * len(big_caps) - 2.0) + 6.0
-cap_row(big_caps, x, y)
-cap_row(small_caps, x, small_y)
+straps = cap_row(big_caps, beside(big_caps, y), y)
+small_y = straps + 3.0 + LEVEL * (len(small_caps) - 1)
+cap_row(small_caps, beside(small_caps, small_y), small_y)
 trunks.draw()
 
 for row in rows:
