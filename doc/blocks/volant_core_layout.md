@@ -15,15 +15,17 @@ Every run of like devices in one row is a group with its own tie strip under it:
 | Row (bottom to top) | Contents |
 |---|---|
 | units | the CG resistor XRL (12 segments), the CG clamp and its dummies, the gate-line switches, then the unit array in its REF well |
-| coupling | the coupling devices XK over their units, then the replicas XMPR and XMPRB in the same well |
-| gate driver | bias mirror, VR steering pair, sink pair and its wake-up copy, decode NMOS; then the turn-around PMOS and the decode PMOS |
-| resistors | XRNC, XRTB and XRM in straight segments; CCII2's holding chain XMR1 to XMR8 in its own well on IB |
-| CCII2 sinks | XMN1 and XMN2, the IB diode XMB and XMC1 |
-| CCII2 cascodes | XMCN1 and XMCN2, the error amplifier pair XM1 and XM2, the cascode and tail bias, the clamp and the sleep switches |
+| coupling | the coupling devices XK over their units, then the replica XMPR in the same well |
+| gate driver | NMOS: the bias input XMNB, XMNT and its pull-downs, the sink diode XMND and sink XMNS with their switch copies, the follower XMF and its load XMNP, the wake boost XMNB4, XMNBW and XMFB, the decode NMOS; PMOS in the VDD well: the bias copies XMPB, XMPT, XMPF, XMPL with their switches, the followers' sleep cut XMPFS and XMPFB, the decode PMOS; then the degenerated pair XMPA and XMPV in a well of its own on TAILS |
+| resistors | CCII2's XRNC, XRTB, XRM and XRPW, then the gate driver's XRL2, XRSA and XRSV, all in straight segments; then CCII2's holding element XMH, XMHA, XMHB and XMHM in its own well on HM |
+| CCII2 sinks | XMN1 and XMN2, the IB diode XMB, XMC1 and XMC2 |
+| CCII2 cascodes | XMCN1 and XMCN2, the error amplifier pair XM1 and XM2, the cascode and tail bias, the QFG clamp XMCL, XMCD and XMCG, the sleep switches, then the holding element's follower XMHF, XMHS and XMHT |
 | CCII2 tail | XMT in 8 parts of 28 fingers |
-| CCII2 PMOS | the mirror load XML1 and XML2 with the cascode bias and sleep switches, then XMP1 and XMP2, then XMCP1 and XMCP2 |
+| CCII2 PMOS | the mirror load XML1 and XML2 with the PMOS bias (XMPC, XMPC2, XMPC3, the wide-swing cascode unit XMPW) and sleep switches, then XMP1 and XMP2, then XMCP1 and XMCP2 |
 
-The capacitors XCB (C_bat) and XCM (Miller) stand beside the resistor and CCII2 rows. The gate lines LR and L0 to L3 and the node CG never leave the units' channel: the coupling devices' gates drop into it, and the line switches, the clamp and XRL sit at the unit row's end. X2_N has a single track there, between the lines and CG, which both follow it, and the coupling devices' diffusions drop to it as well. Their capacitance to ground lowers the fraction of X2's swing that the units' gates follow (the note "Units' gates following X2 too little on the drawn core").
+The three 4 pF capacitors, XCB (C_bat), XCM (Miller) and the gate driver's XCRD (the replica's dominant pole), stand in one row beside the resistor and sink rows. CCII2's holding capacitors XCH1, XCH2, XCHG and XCHF stand in a row over them, beside the cascode row and under the tail row. In each row of capacitors the first bottom plate goes straight left on Metal5, each further one drops to a strap 3 um lower than the last, and each top plate rises on TopMetal1 to a strap 3 um higher than the last, so no two straps cross.
+
+The gate lines LR and L0 to L3 and the node CG never leave the units' channel: the coupling devices' gates drop into it, and the line switches, the clamp and XRL sit at the unit row's end. X2_N has a single track there, between the lines and CG, which both follow it, and the coupling devices' diffusions drop to it as well. Their capacitance to ground lowers the fraction of X2's swing that the units' gates follow (the note "Units' gates following X2 too little on the drawn core").
 
 ## Matching
 
@@ -31,7 +33,7 @@ Each unit is drawn as two halves of two fingers, and the halves stand in one row
 
     D1 15 7 14 3 13 6 12 1 11 5 10 2 9 4 8 0 | 0 8 4 9 2 10 5 11 1 12 6 13 3 14 7 15 D2
 
-Unit 0 (R2) holds the two middle places. Every other unit puts one half at the same distance on either side of the centre, so each unit, and each gain group (1: unit 1, 2: units 2 and 3, 4: units 4 to 7, 8: units 8 to 15), has its centroid on R2's. All units, their coupling devices and the replicas share one N-well on REF. Each coupling device is drawn as two one-finger halves, each placed over the unit half of the same unit, so a line's coupling follows its units along the row.
+Unit 0 (R2) holds the two middle places. Every other unit puts one half at the same distance on either side of the centre, so each unit, and each gain group (1: unit 1, 2: units 2 and 3, 4: units 4 to 7, 8: units 8 to 15), has its centroid on R2's. All units, their coupling devices and the replica XMPR share one N-well on REF. Each coupling device is drawn as two one-finger halves, each placed over the unit half of the same unit, so a line's coupling follows its units along the row.
 
 The matched pairs of CCII2 are interdigitated in common-centroid order (A and B are the two devices):
 
@@ -57,16 +59,18 @@ Every port of `volant_core` is a labelled Metal4 trunk (label and pin on 50/25 a
 | Check or figure | Result |
 |---|---|
 | DRC, the kit's KLayout decks (main and maximal, density and antenna rules not run) | no violation |
-| LVS, Magic and netgen | 135 devices and 21 ports match |
-| Area | 69,363 um2 (325 x 214 um) |
-| gate_coupling: R2's gate line over X2, both against REF, 1 MHz | 0.6071 (ss_cold), 0.6084 (tt), 0.6092 (ff_hot); limits 0.602 to 0.618; schematic 0.6157 to 0.6175 |
-| operating_point: CCII2's QFG and CG from their bias levels | 1.1 mV (ss_cold) to 3.6 mV (ff_hot); limit 5 mV |
+| LVS, Magic and netgen | 154 devices and 21 ports match |
+| Area | 87,330 um2 (376 x 232 um) |
+| gate_coupling: R2's gate line over X2, both against REF, 1 MHz | 0.6059 (ff_hot), 0.6061 (tt), 0.6062 (ss_cold); limits 0.602 to 0.618 |
+| operating_point: CCII2's QFG and CG from their bias levels | 0.61 mV (ss_cold), 1.24 mV (tt), 3.09 mV (ff_hot); limit 5 mV |
+
+SIGNOFF PASS (lock, pex, drc, lvs and spec passed; lef, rebuilt, goals and faults not applicable; mismatch not simulated). The schematic's gate coupling was not rerun on the present netlists.
 
 The gate-coupling row is the core's figure that the layout moves: line capacitance to ground lowers it. The units' gates must follow X2 by m/2 (about 0.61) to cancel the network's second harmonic. That harmonic scales with the distance from m/2 and is -32 dB at a = 0.5 with 75 mV on X2, so the plan's budget of -55 dB for the network allows 0.008 either side.
 
-The bench also prints, without a row, the core's current gain IOUT / I(R2) against 1 + n: -0.007 to -0.012 dB at 100 kHz, and +0.68 (ff_hot) to +0.91 dB (ss_cold) at 10 MHz, where the current into X2's own capacitance reaches IOUT but not R2.
+The bench also prints, without a row, the core's current gain IOUT / I(R2) against 1 + n: -0.010 (ff_hot) to -0.012 dB at 100 kHz, and +0.71 (ff_hot), +0.84 (tt) and +0.90 dB (ss_cold) at 10 MHz, where the current into X2's own capacitance reaches IOUT but not R2. X2 sits 2.7 (ss_cold) to 7.1 mV (ff_hot) above Y2.
 
-The closed-loop bandwidth on the extracted core was also run by hand, outside sign-off: the `ac` deck that `signoff sim signoff/volant.toml ac` writes, with the extracted `volant_core` in place of the schematic one. It gave 12.71 MHz (tt), 11.07 MHz (ss_cold) and 15.34 MHz (ff_hot) at n = 15, against 12.99, 11.31 and 15.89 MHz with the schematic core and its estimated wire loads. At n = 0 the same deck at tt gave 45.0 MHz with 7.5 dB of peaking at 20 MHz, against 33.5 MHz and 5.9 dB on the schematic, so the extraction lowers the outer loop's margin at n = 0 and widens the bandwidth ratio. Removing the extracted capacitors of X2_N alone brings n = 0 back to 37.9 MHz (the note "Wider n = 0 bandwidth on the extracted core"). The `gain` deck, rerun the same way, gave these figures:
+The figures below were taken on the previous drawing, with the first circuit's CCII2 holding chain and gate driver, and have not been rerun on the present one. The closed-loop bandwidth on the extracted core was also run by hand, outside sign-off: the `ac` deck that `signoff sim signoff/volant.toml ac` writes, with the extracted `volant_core` in place of the schematic one. It gave 12.71 MHz (tt), 11.07 MHz (ss_cold) and 15.34 MHz (ff_hot) at n = 15, against 12.99, 11.31 and 15.89 MHz with the schematic core and its estimated wire loads. At n = 0 the same deck at tt gave 45.0 MHz with 7.5 dB of peaking at 20 MHz, against 33.5 MHz and 5.9 dB on the schematic, so the extraction lowers the outer loop's margin at n = 0 and widens the bandwidth ratio. Removing the extracted capacitors of X2_N alone brings n = 0 back to 37.9 MHz (the note "Wider n = 0 bandwidth on the extracted core"). The `gain` deck, rerun the same way, gave these figures:
 
 | Figure | tt | ff_hot | tt, schematic core |
 |---|---|---|---|
@@ -78,4 +82,6 @@ At ss_cold the drawing before the last change to X2_N's track gave 0.188 dB and 
 
 ## Notes for the netlists
 
-LVS compares the layout with the three netlists less their estimated wire loads (the `Cw_` lines), which are ideal capacitors that no layout can hold. `make layout` writes that copy to `build/layout/volant_core.spice`. The extraction holds about 3.1 pF of wiring in all, against about 0.2 pF of estimates, because Magic also counts the Metal1-to-gate coupling inside each device. The largest are X2_N (360 fF against 30 fF estimated, mostly to the gate lines and REF), the gate line L3 (246 against 15), CCII2's TB (201 against 5), FOOT (173 against 5), TAIL (160 against 5), QFG (151 against 5) and G (146 against 10).
+LVS compares the layout with the three netlists less their estimated wire loads (the `Cw_` lines), which are ideal capacitors that no layout can hold. `make layout` writes that copy to `build/layout/volant_core.spice`. The extraction holds about 3.9 pF of wiring in all, against about 0.2 pF of estimates, because Magic also counts the Metal1-to-gate coupling inside each device. The largest signal nets are X2_N (361 fF against 30 fF estimated, mostly to the gate lines and REF), the gate line L3 (246 against 15), CCII2's TB (211 against 5), QFG (201 against 5), FOOT (200 against 5), TAIL (173 against 5), G (158 against 10), the replica's RD (131 against 3) and the holding element's gate HG (129 against 2).
+
+The holding element's small nodes carry much more wiring than their estimates, and no row of `signoff/volant_core.toml` looks at them. HG has 129 fF (40 fF to IB2, 20 fF to HM, 16 fF to VSS, 11 fF to PD) against XCHG's 500 fF, so it follows HM by about 0.83 (520 of 629 fF) rather than nearly 1. HF has about 21 fF to HM and 21 fF to VSS against XCHF's 20 fF to IB, so it follows a share of HM's signal. HM has about 30 fF to VSS and 21 fF to QFG besides XCH1 and XCH2. Whether these move CCII2's distortion has not been simulated here; a bench on the extracted core, or larger XCHG and XCHF in the netlist, would settle it.
