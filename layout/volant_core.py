@@ -382,9 +382,10 @@ def interdigitate(block, a, b, fingers, pattern):
 # top plate through TopMetal1 and TopVia1 to a Metal5 pad over the plate's top edge.
 
 class Cap:
-    def __init__(self, key):
+    def __init__(self, key, strap=2.0):
         self.key, self.device = key, devices[key]
         self.size = self.device["w"], self.device["l"]
+        self.half = strap / 2
         self.cell = pcell("cmim", w=length(self.size[0]), l=length(self.size[1]))
 
     def draw(self, x, y, trunks, bottom_y, top_y):
@@ -394,11 +395,11 @@ class Cap:
         drawn["m5"].append((bottom_net, pya.DBox(x - 0.6, y - 0.6, x + w + 0.6, y + h + 0.6)))
         # bottom plate, straight left or under the capacitor to its left
         if bottom_y is None:
-            wire("m5", bottom_net, trunks.x(bottom_net) - 1.0, y + h / 2 - 1.0, x - 0.6, y + h / 2 + 1.0)
+            wire("m5", bottom_net, trunks.x(bottom_net) - 1.0, y + h / 2 - self.half, x - 0.6, y + h / 2 + self.half)
             trunks.reach(bottom_net, y + h / 2)
         else:
-            wire("m5", bottom_net, x + 2.0, bottom_y - 1.0, x + 4.0, y - 0.6)
-            wire("m5", bottom_net, trunks.x(bottom_net) - 1.0, bottom_y - 1.0, x + 4.0, bottom_y + 1.0)
+            wire("m5", bottom_net, x + 2.0, bottom_y - self.half, x + 4.0, y - 0.6)
+            wire("m5", bottom_net, trunks.x(bottom_net) - 1.0, bottom_y - self.half, x + 4.0, bottom_y + self.half)
             trunks.reach(bottom_net, bottom_y)
         via("v4", trunks.x(bottom_net), bottom_y if bottom_y is not None else y + h / 2, 2, 2)
         # top plate
@@ -407,7 +408,7 @@ class Cap:
         for dx in (-0.6, 0.6):
             rect("tv1", cx + dx - 0.21, top_y - 0.21, cx + dx + 0.21, top_y + 0.21)
         wire("m5", top_net, cx - 1.5, top_y - 1.0, cx + 1.5, top_y + 1.0)
-        wire("m5", top_net, trunks.x(top_net) - 1.0, top_y - 1.0, cx - 1.5, top_y + 1.0)
+        wire("m5", top_net, trunks.x(top_net) - 1.0, top_y - self.half, cx - 1.5, top_y + self.half)
         trunks.reach(top_net, top_y)
         via("v4", trunks.x(top_net), top_y, 2, 2)
 
@@ -458,9 +459,12 @@ rows.append(Row([[n("XMNB"), n("XMNT"), n("XMNBS"), n("XMNSS"), n("XMND"), n("XM
                  [n("XMPA"), n("XMPV")]]))
 
 # resistors of CCII2 and of the gate driver, and CCII2's holding element in its own well on HM
-resistors = Row([[Resistor("c.XRNC", 4), Resistor("c.XRTB", 16), Resistor("c.XRM", 6), Resistor("c.XRPW", 7)],
-                 [Resistor("n.XRL2", 11), Resistor("n.XRSA", 2), Resistor("n.XRSV", 2)],
-                 [c("XMH"), c("XMHA"), c("XMHB"), c("XMHM")]])
+# The holding element stands first, next to the trunks, with HG's track beside HM's and HF's
+# between IB and VSS, away from HM, so that HG follows HM and HF does not.
+resistors = Row([[c("XMH"), c("XMHA"), c("XMHB"), c("XMHM")],
+                 [Resistor("c.XRNC", 4), Resistor("c.XRTB", 16), Resistor("c.XRM", 6), Resistor("c.XRPW", 7)],
+                 [Resistor("n.XRL2", 11), Resistor("n.XRSA", 2), Resistor("n.XRSV", 2)]],
+                order=["c.HG", "c.HM", "c.QFG", "IB2", "c.HF", "VSS"])
 rows.append(resistors)
 
 # CCII2 sinks and their bias, NMOS
@@ -479,8 +483,11 @@ rows.append(Row([interdigitate("c", "XML1", "XML2", 2, "ABBAAB BAABBA")
                 + [interdigitate("c", "XMCP1", "XMCP2", 2, run) for run in ("A", "BB", "AA", "BB", "A")]))
 
 # the three 4 pF capacitors in one row, CCII2's holding capacitors in a row over them
+# The holding element's nodes are small (HF has 20 fF, HG 500 fF), so their straps are 1 um wide
+# and kept from the quiet nets: HG's strap goes straight left from XCHG's middle, and HF's, the
+# highest, stands clear of HM's under it.
 big_caps = [Cap("c.XCB"), Cap("c.XCM"), Cap("n.XCRD")]
-small_caps = [Cap("c.XCH1"), Cap("c.XCH2"), Cap("c.XCHG"), Cap("c.XCHF")]
+small_caps = [Cap("c.XCHG", 1.0), Cap("c.XCH1", 1.0), Cap("c.XCH2", 1.0), Cap("c.XCHF", 1.0)]
 caps = big_caps + small_caps
 
 
@@ -506,6 +513,10 @@ for cap in caps:
         seen.setdefault(net, set()).add("cap")
 order = [net for net in CORE_PORTS if net in seen] + [net for net in seen if net not in CORE_PORTS and len(seen[net]) > 1]
 order = sorted(order, key=lambda net: (net not in POWER, net not in CORE_PORTS))
+# HG's trunk beside HM's, HF's beside IB's
+for net, after in (("c.HG", "c.HM"), ("c.HF", "IB2")):
+    order.remove(net)
+    order.insert(order.index(after) + 1, net)
 trunks = Trunks(order)
 X0 = trunks.right() + 3.0
 
@@ -527,10 +538,11 @@ for row in rows:
 LEVEL = 3.0
 
 
-def cap_row(row_caps, x, y):
+def cap_row(row_caps, x, y, clear_last=0.0):
     height = max(cap.size[1] for cap in row_caps)
     for number, cap in enumerate(row_caps):
-        cap.draw(x, y, trunks, None if number == 0 else y - LEVEL * number, y + height + LEVEL * (number + 1))
+        last = clear_last if number == len(row_caps) - 1 else 0.0
+        cap.draw(x, y, trunks, None if number == 0 else y - LEVEL * number, y + height + LEVEL * (number + 1) + last)
         x += cap.size[0] + 4.0
     return y + height + LEVEL * len(row_caps)
 
@@ -544,7 +556,7 @@ def beside(row_caps, y):
 y = resistors.y + 2.0
 straps = cap_row(big_caps, beside(big_caps, y), y)
 small_y = straps + 3.0 + LEVEL * (len(small_caps) - 1)
-cap_row(small_caps, beside(small_caps, small_y), small_y)
+cap_row(small_caps, beside(small_caps, small_y), small_y, clear_last=3.0)
 trunks.draw()
 
 for row in rows:
