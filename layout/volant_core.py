@@ -282,8 +282,12 @@ class Row:
         if kind == "pmos":
             tie = pcell("ntap1", w="1u", l=length(strip))
             place(tie, right + 1.2, y, 90)
-            well_top = max(self.y + part.top + 0.31 for part in group)
-            rect("nwell", left - 0.31, y - 0.24, right + 1.44, well_top)
+            # the well steps down to each part's own height, which keeps a well on a signal node
+            # (HM) small; each part's piece runs on to the next part's
+            parts = self.placed[-len(group):]
+            for n, (part, x) in enumerate(parts):
+                end = parts[n + 1][1] - 0.31 if n + 1 < len(parts) else right + 1.44
+                rect("nwell", x - 0.31, y - 0.24, end, self.y + part.top + 0.31)
         else:
             tie = pcell("ptap1", w=length(strip), l="1u")
             place(tie, left, y)
