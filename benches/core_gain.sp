@@ -71,6 +71,18 @@ let a_r1 = mag(v(xcore.xnet.l3) - v(ref)) / swing
 meas ac gate_coupling find a_r2 at=1meg
 meas ac gate_coupling_r1 find a_r1 at=1meg
 
+* CCII2's holding element at 1 MHz, all against IB: HM at the mean of QFG and IB (0.5), HG
+* following HM (1), HF without the signal (0), and XMH's V_SG swing over QFG's
+let hold_dq = v(xcore.xccii2.qfg) - v(ib2)
+let hold_hm_a = mag((v(xcore.xccii2.hm) - v(ib2)) / hold_dq)
+let hold_hg_a = mag((v(xcore.xccii2.hg) - v(ib2)) / (v(xcore.xccii2.hm) - v(ib2)))
+let hold_hf_a = mag((v(xcore.xccii2.hf) - v(ib2)) / (v(xcore.xccii2.hm) - v(ib2)))
+let hold_vsg_a = mag((v(xcore.xccii2.hm) - v(xcore.xccii2.hg)) / hold_dq)
+meas ac hold_hm find hold_hm_a at=1meg
+meas ac hold_hg find hold_hg_a at=1meg
+meas ac hold_hf find hold_hf_a at=1meg
+meas ac hold_vsg find hold_vsg_a at=1meg
+
 * current gain of the core: IOUT over the current through R2, against 1 + n = 16
 let error_db = db(mag(i(vload)) / mag(i(vx1)) / 16)
 meas ac core_gain_error_db find error_db at=100k
