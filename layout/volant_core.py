@@ -463,9 +463,11 @@ rows.append(Row([[n("XMNB"), n("XMNT"), n("XMNBS"), n("XMNSS"), n("XMND"), n("XM
                  [n("XMPA"), n("XMPV")]]))
 
 # resistors of CCII2 and of the gate driver, and CCII2's holding element in its own well on HM
-# The holding element stands first, next to the trunks, with HG's track beside HM's and HF's
-# between IB and VSS, away from HM, so that HG follows HM and HF does not.
+# The holding element stands first, next to the trunks, its follower and HG's clamp beside it,
+# so that HG, HF and HV stay in this channel. HG's track is beside HM's, HF's between IB and VSS,
+# away from HM, so that HG follows HM and HF does not.
 resistors = Row([[c("XMH"), c("XMHA"), c("XMHB"), c("XMHM")],
+                 [c("XMHT"), c("XMCG"), c("XMHF"), c("XMHS")],
                  [Resistor("c.XRNC", 4), Resistor("c.XRTB", 16), Resistor("c.XRM", 6), Resistor("c.XRPW", 7)],
                  [Resistor("n.XRL2", 11), Resistor("n.XRSA", 2), Resistor("n.XRSV", 2)]],
                 order=["c.HG", "c.HM", "c.QFG", "IB2", "c.HF", "VSS"])
@@ -475,8 +477,7 @@ rows.append(resistors)
 sinks = Row([interdigitate("c", "XMN1", "XMN2", 11, "ABBA ABBA") + split("c", "XMB", 13) + [c("XMC1"), c("XMC2")]])
 rows.append(sinks)
 rows.append(Row([interdigitate("c", "XMCN1", "XMCN2", 11, "ABBA") + interdigitate("c", "XM1", "XM2", 1, "ABBAAB BAABBA")
-                 + [c("XMTD"), c("XMNC"), c("XMCL"), c("XMCD"), c("XMCG"), c("XSNC"), c("XSIB"), c("XSTB"), c("XSF"),
-                    c("XMHF"), c("XMHS"), c("XMHT")]]))
+                 + [c("XMTD"), c("XMNC"), c("XMCL"), c("XMCD"), c("XSNC"), c("XSIB"), c("XSTB"), c("XSF")]]))
 rows.append(Row([split("c", "XMT", 28)]))
 
 # CCII2 PMOS: the mirror load and bias in the VDD well, then the main pair and its cascodes, whose
