@@ -8,7 +8,7 @@ The drawn core is CCII2 with the feedback network, the subcircuit `volant_core`.
 
 Devices stand in rows on a common baseline, with a wiring channel over each row. A transistor's even diffusion columns join a Metal1 bar under it, its odd columns a bar over it, and its gate fingers a poly strap whose contact sits to its left. Each of these three terminals leaves by a Metal2 stub straight up into the channel, where each net has one Metal3 track. Nets that leave their row, every port and every capacitor plate get a Metal4 trunk in the strip at the core's left edge, and the tracks run left to them. Metal5 and TopMetal1 carry only the MIM capacitors and their straps, which may therefore cross the rows. The script keeps a list of what it has drawn on Metal2 to Metal5 and stops on any two nets that come closer than the spacing rule.
 
-Every run of like devices in one row is a group with its own tie strip under it: a ptap1 strip for NMOS, an ntap1 strip (1 um wide, as NBL.a needs) in an N-well drawn over the whole group for PMOS. The strip keeps every diffusion well inside the latch-up distance and ends in a stub to the group's body net.
+Every run of like devices in one row is a group with its own tie strip under it: a ptap1 strip for NMOS, an ntap1 strip (1 um wide, as NBL.a needs) in an N-well over the whole group for PMOS. The well steps down to each part's own height (each part's piece runs on to the next part), which keeps a well on a signal node, CCII2's HM, small. The strip keeps every diffusion well inside the latch-up distance and ends in a stub to the group's body net.
 
 ## Placement
 
@@ -17,13 +17,15 @@ Every run of like devices in one row is a group with its own tie strip under it:
 | units | the CG resistor XRL (12 segments), the CG clamp and its dummies, the gate-line switches, then the unit array in its REF well |
 | coupling | the coupling devices XK over their units, then the replica XMPR in the same well |
 | gate driver | NMOS: the bias input XMNB, XMNT and its pull-downs, the sink diode XMND and sink XMNS with their switch copies, the follower XMF and its load XMNP, the wake boost XMNB4, XMNBW and XMFB, the decode NMOS; PMOS in the VDD well: the bias copies XMPB, XMPT, XMPF, XMPL with their switches, the followers' sleep cut XMPFS and XMPFB, the decode PMOS; then the degenerated pair XMPA and XMPV in a well of its own on TAILS |
-| resistors | CCII2's XRNC, XRTB, XRM and XRPW, then the gate driver's XRL2, XRSA and XRSV, all in straight segments; then CCII2's holding element XMH, XMHA, XMHB and XMHM in its own well on HM |
+| resistors | CCII2's holding element XMH, XMHA, XMHB and XMHM in its own well on HM, next to the trunks; its follower XMHF, XMHS, XMHT and HG's clamp XMCG; then CCII2's XRNC, XRTB, XRM and XRPW and the gate driver's XRL2, XRSA and XRSV, all in straight segments |
 | CCII2 sinks | XMN1 and XMN2, the IB diode XMB, XMC1 and XMC2 |
-| CCII2 cascodes | XMCN1 and XMCN2, the error amplifier pair XM1 and XM2, the cascode and tail bias, the QFG clamp XMCL, XMCD and XMCG, the sleep switches, then the holding element's follower XMHF, XMHS and XMHT |
+| CCII2 cascodes | XMCN1 and XMCN2, the error amplifier pair XM1 and XM2, the cascode and tail bias, the QFG clamp XMCL and XMCD, the sleep switches |
 | CCII2 tail | XMT in 8 parts of 28 fingers |
 | CCII2 PMOS | the mirror load XML1 and XML2 with the PMOS bias (XMPC, XMPC2, XMPC3, the wide-swing cascode unit XMPW) and sleep switches, then XMP1 and XMP2, then XMCP1 and XMCP2 |
 
-The three 4 pF capacitors, XCB (C_bat), XCM (Miller) and the gate driver's XCRD (the replica's dominant pole), stand in one row beside the resistor and sink rows. CCII2's holding capacitors XCH1, XCH2, XCHG and XCHF stand in a row over them, beside the cascode row and under the tail row. In each row of capacitors the first bottom plate goes straight left on Metal5, each further one drops to a strap 3 um lower than the last, and each top plate rises on TopMetal1 to a strap 3 um higher than the last, so no two straps cross.
+The three 4 pF capacitors, XCB (C_bat), XCM (Miller) and the gate driver's XCRD (the replica's dominant pole), stand in one row beside the resistor and sink rows. CCII2's holding capacitors XCHG, XCH1, XCH2 and XCHF stand in a row over them, beside the cascode row and under the tail row. In each row of capacitors the first bottom plate goes straight left on Metal5, each further one drops to a strap 3 um lower than the last, and each top plate rises on TopMetal1 to a strap 3 um higher than the last, so no two straps cross. The holding capacitors' straps are 1 um wide, HG's is the one straight from XCHG's middle, and HF's, the highest, stands 4 um clear of HM's under it.
+
+The holding element's nodes are small (HF has only XCHF's 20 fF to IB), so its devices keep HG, HF and HV in the resistor row's channel, where HG's track lies beside HM's and HF's between IB2 and VSS. HG's trunk stands beside HM's and HF's beside IB2's.
 
 The gate lines LR and L0 to L3 and the node CG never leave the units' channel: the coupling devices' gates drop into it, and the line switches, the clamp and XRL sit at the unit row's end. X2_N has a single track there, between the lines and CG, which both follow it, and the coupling devices' diffusions drop to it as well. Their capacitance to ground lowers the fraction of X2's swing that the units' gates follow (the note "Units' gates following X2 too little on the drawn core").
 
@@ -60,8 +62,8 @@ Every port of `volant_core` is a labelled Metal4 trunk (label and pin on 50/25 a
 |---|---|
 | DRC, the kit's KLayout decks (main and maximal, density and antenna rules not run) | no violation |
 | LVS, Magic and netgen | 154 devices and 21 ports match |
-| Area | 87,330 um2 (376 x 232 um) |
-| gate_coupling: R2's gate line over X2, both against REF, 1 MHz | 0.6059 (ff_hot), 0.6061 (tt), 0.6062 (ss_cold); limits 0.602 to 0.618 |
+| Area | 86,465 um2 (376 x 230 um) |
+| gate_coupling: R2's gate line over X2, both against REF, 1 MHz | 0.6058 (ff_hot), 0.6060 (tt), 0.6062 (ss_cold); limits 0.602 to 0.618 |
 | operating_point: CCII2's QFG and CG from their bias levels | 0.61 mV (ss_cold), 1.24 mV (tt), 3.09 mV (ff_hot); limit 5 mV |
 
 SIGNOFF PASS (lock, pex, drc, lvs and spec passed; lef, rebuilt, goals and faults not applicable; mismatch not simulated). The schematic's gate coupling was not rerun on the present netlists.
@@ -69,6 +71,17 @@ SIGNOFF PASS (lock, pex, drc, lvs and spec passed; lef, rebuilt, goals and fault
 The gate-coupling row is the core's figure that the layout moves: line capacitance to ground lowers it. The units' gates must follow X2 by m/2 (about 0.61) to cancel the network's second harmonic. That harmonic scales with the distance from m/2 and is -32 dB at a = 0.5 with 75 mV on X2, so the plan's budget of -55 dB for the network allows 0.008 either side.
 
 The bench also prints, without a row, the core's current gain IOUT / I(R2) against 1 + n: -0.010 (ff_hot) to -0.012 dB at 100 kHz, and +0.71 (ff_hot), +0.84 (tt) and +0.90 dB (ss_cold) at 10 MHz, where the current into X2's own capacitance reaches IOUT but not R2. X2 sits 2.7 (ss_cold) to 7.1 mV (ff_hot) above Y2.
+
+It prints as well, without a row, how CCII2's holding element follows the signal at 1 MHz, all against IB: HM over QFG (0.5 wanted), HG over HM (1 wanted), HF over HM (0 wanted) and XMH's V_SG swing over QFG's. The same circuit with the schematic core (the three netlists with their estimated loads), gave the last column: a deck made by hand at tt from the one that signoff wrote for the bench (its header and circuit, the three netlists in place of the extraction, and a control section printing these ratios), run once with ngspice outside sign-off.
+
+| Ratio at 1 MHz | ss_cold | tt | ff_hot | tt, schematic core |
+|---|---|---|---|---|
+| HM / QFG | 0.421 | 0.415 | 0.408 | 0.490 |
+| HG / HM | 0.930 | 0.925 | 0.920 | 0.988 |
+| HF / HM | 0.112 | 0.115 | 0.118 | 0.009 |
+| V_SG of XMH / QFG | 0.034 | 0.034 | 0.036 | 0.023 |
+
+The first drawing of the holding element (its well last in the resistor row, XCHG's HG strap between two IB straps, 2 um straps, one well rectangle) gave 0.398, 0.860, 0.458 and 0.057 at tt; the order of tracks, trunks and straps above and the stepped wells brought these to the table's figures (the note "Holding element's nodes loaded by the drawing").
 
 The figures below were taken on the previous drawing, with the first circuit's CCII2 holding chain and gate driver, and have not been rerun on the present one. The closed-loop bandwidth on the extracted core was also run by hand, outside sign-off: the `ac` deck that `signoff sim signoff/volant.toml ac` writes, with the extracted `volant_core` in place of the schematic one. It gave 12.71 MHz (tt), 11.07 MHz (ss_cold) and 15.34 MHz (ff_hot) at n = 15, against 12.99, 11.31 and 15.89 MHz with the schematic core and its estimated wire loads. At n = 0 the same deck at tt gave 45.0 MHz with 7.5 dB of peaking at 20 MHz, against 33.5 MHz and 5.9 dB on the schematic, so the extraction lowers the outer loop's margin at n = 0 and widens the bandwidth ratio. Removing the extracted capacitors of X2_N alone brings n = 0 back to 37.9 MHz (the note "Wider n = 0 bandwidth on the extracted core"). The `gain` deck, rerun the same way, gave these figures:
 
@@ -82,6 +95,6 @@ At ss_cold the drawing before the last change to X2_N's track gave 0.188 dB and 
 
 ## Notes for the netlists
 
-LVS compares the layout with the three netlists less their estimated wire loads (the `Cw_` lines), which are ideal capacitors that no layout can hold. `make layout` writes that copy to `build/layout/volant_core.spice`. The extraction holds about 3.9 pF of wiring in all, against about 0.2 pF of estimates, because Magic also counts the Metal1-to-gate coupling inside each device. The largest signal nets are X2_N (361 fF against 30 fF estimated, mostly to the gate lines and REF), the gate line L3 (246 against 15), CCII2's TB (211 against 5), QFG (201 against 5), FOOT (200 against 5), TAIL (173 against 5), G (158 against 10), the replica's RD (131 against 3) and the holding element's gate HG (129 against 2).
+LVS compares the layout with the three netlists less their estimated wire loads (the `Cw_` lines), which are ideal capacitors that no layout can hold. `make layout` writes that copy to `build/layout/volant_core.spice`. The extraction holds about 3.9 pF of wiring in all, against about 0.2 pF of estimates, because Magic also counts the Metal1-to-gate coupling inside each device. The largest signal nets are X2_N (361 fF against 30 fF estimated, mostly to the gate lines and REF), the gate line L3 (246 against 15), CCII2's TB (214 against 5), QFG (190 against 5), FOOT (188 against 5), TAIL (165 against 5), G (162 against 10), the replica's RD (128 against 3) and the gate driver's VG (120 against 10).
 
-The holding element's small nodes carry much more wiring than their estimates, and no row of `signoff/volant_core.toml` looks at them. HG has 129 fF (40 fF to IB2, 20 fF to HM, 16 fF to VSS, 11 fF to PD) against XCHG's 500 fF, so it follows HM by about 0.83 (520 of 629 fF) rather than nearly 1. HF has about 21 fF to HM and 21 fF to VSS against XCHF's 20 fF to IB, so it follows a share of HM's signal. HM has about 30 fF to VSS and 21 fF to QFG besides XCH1 and XCH2. Whether these move CCII2's distortion has not been simulated here; a bench on the extracted core, or larger XCHG and XCHF in the netlist, would settle it.
+The holding element's small nodes carry much more wiring than their estimates (HM 117 fF against 5, HG 84 against 2, HF 64 against 2), and no row of `signoff/volant_core.toml` holds them to a limit. HM has about 37 fF to VSS (mostly its own well) and 20 fF to QFG besides XCH1 and XCH2, so it sits at 0.41 to 0.42 of QFG's swing instead of the mean; HG has 25 fF to VSS and 12 fF to IB2 against XCHG's 500 fF; HF has 26 fF to VSS and 12 fF to IB2 beside XCHF's 20 fF, and still follows a tenth of HM. XMH's V_SG therefore swings about 1.5 times as much as on the schematic. Whether that moves CCII2's distortion has not been simulated here. The netlist, not the drawing, can close the rest: XCH2 smaller by the extracted load on HM's IB side (roughly 90 fF less, from the ratios above, to be checked by simulation), and larger XCHG and XCHF.
