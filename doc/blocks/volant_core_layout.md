@@ -72,7 +72,7 @@ The gate-coupling row is the core's figure that the layout moves: line capacitan
 
 The bench also prints, without a row, the core's current gain IOUT / I(R2) against 1 + n: -0.010 (ff_hot) to -0.012 dB at 100 kHz, and +0.71 (ff_hot), +0.84 (tt) and +0.90 dB (ss_cold) at 10 MHz, where the current into X2's own capacitance reaches IOUT but not R2. X2 sits 2.7 (ss_cold) to 7.1 mV (ff_hot) above Y2.
 
-It prints as well, without a row, how CCII2's holding element follows the signal at 1 MHz, all against IB: HM over QFG (0.5 wanted), HG over HM (1 wanted), HF over HM (0 wanted) and XMH's V_SG swing over QFG's. The same circuit with the schematic core (the three netlists with their estimated loads), gave the last column: a deck made by hand at tt from the one that signoff wrote for the bench (its header and circuit, the three netlists in place of the extraction, and a control section printing these ratios), run once with ngspice outside sign-off.
+It prints as well, without a row, how CCII2's holding element follows the signal at 1 MHz, all against IB: HM over QFG (0.5 wanted), HG over HM (1 wanted), HF over HM (0 wanted) and XMH's V_SG swing over QFG's. The same circuit with the schematic core (the three netlists with their estimated loads) gave the last column: a deck made by hand at tt from the one that signoff wrote for the bench (its header and circuit, the three netlists in place of the extraction, and a control section printing these ratios), run once with ngspice outside sign-off.
 
 | Ratio at 1 MHz | ss_cold | tt | ff_hot | tt, schematic core |
 |---|---|---|---|---|
