@@ -282,8 +282,12 @@ class Row:
         if kind == "pmos":
             tie = pcell("ntap1", w="1u", l=length(strip))
             place(tie, right + 1.2, y, 90)
-            well_top = max(self.y + part.top + 0.31 for part in group)
-            rect("nwell", left - 0.31, y - 0.24, right + 1.44, well_top)
+            # the well steps down to each part's own height, which keeps a well on a signal node
+            # (HM) small; each part's piece runs on to the next part's
+            parts = self.placed[-len(group):]
+            for n, (part, x) in enumerate(parts):
+                end = parts[n + 1][1] - 0.31 if n + 1 < len(parts) else right + 1.44
+                rect("nwell", x - 0.31, y - 0.24, end, self.y + part.top + 0.31)
         else:
             tie = pcell("ptap1", w=length(strip), l="1u")
             place(tie, left, y)
@@ -382,9 +386,10 @@ def interdigitate(block, a, b, fingers, pattern):
 # top plate through TopMetal1 and TopVia1 to a Metal5 pad over the plate's top edge.
 
 class Cap:
-    def __init__(self, key):
+    def __init__(self, key, strap=2.0):
         self.key, self.device = key, devices[key]
         self.size = self.device["w"], self.device["l"]
+        self.half = strap / 2
         self.cell = pcell("cmim", w=length(self.size[0]), l=length(self.size[1]))
 
     def draw(self, x, y, trunks, bottom_y, top_y):
@@ -394,11 +399,11 @@ class Cap:
         drawn["m5"].append((bottom_net, pya.DBox(x - 0.6, y - 0.6, x + w + 0.6, y + h + 0.6)))
         # bottom plate, straight left or under the capacitor to its left
         if bottom_y is None:
-            wire("m5", bottom_net, trunks.x(bottom_net) - 1.0, y + h / 2 - 1.0, x - 0.6, y + h / 2 + 1.0)
+            wire("m5", bottom_net, trunks.x(bottom_net) - 1.0, y + h / 2 - self.half, x - 0.6, y + h / 2 + self.half)
             trunks.reach(bottom_net, y + h / 2)
         else:
-            wire("m5", bottom_net, x + 2.0, bottom_y - 1.0, x + 4.0, y - 0.6)
-            wire("m5", bottom_net, trunks.x(bottom_net) - 1.0, bottom_y - 1.0, x + 4.0, bottom_y + 1.0)
+            wire("m5", bottom_net, x + 2.0, bottom_y - self.half, x + 4.0, y - 0.6)
+            wire("m5", bottom_net, trunks.x(bottom_net) - 1.0, bottom_y - self.half, x + 4.0, bottom_y + self.half)
             trunks.reach(bottom_net, bottom_y)
         via("v4", trunks.x(bottom_net), bottom_y if bottom_y is not None else y + h / 2, 2, 2)
         # top plate
@@ -407,7 +412,7 @@ class Cap:
         for dx in (-0.6, 0.6):
             rect("tv1", cx + dx - 0.21, top_y - 0.21, cx + dx + 0.21, top_y + 0.21)
         wire("m5", top_net, cx - 1.5, top_y - 1.0, cx + 1.5, top_y + 1.0)
-        wire("m5", top_net, trunks.x(top_net) - 1.0, top_y - 1.0, cx - 1.5, top_y + 1.0)
+        wire("m5", top_net, trunks.x(top_net) - 1.0, top_y - self.half, cx - 1.5, top_y + self.half)
         trunks.reach(top_net, top_y)
         via("v4", trunks.x(top_net), top_y, 2, 2)
 
@@ -441,25 +446,35 @@ units = Row([[Resistor("n.XRL", 12)],
             order=["VSS", "REF", "VDD", "X1", "n.LR", "n.L0", "n.L1", "n.L2", "n.L3", "X2_N", "n.CG"])
 rows.append(units)
 
-# coupling devices over their units' halves, then the gate driver's replicas in the same well
-coupling = Row([[n(name.replace("XU", "XK"), 1) for name in UNITS] + [n("XMPR"), n("XMPRB")]],
+# coupling devices over their units' halves, then the gate driver's replica in the same well
+coupling = Row([[n(name.replace("XU", "XK"), 1) for name in UNITS] + [n("XMPR")]],
                down=LINES + ["X2_N"])
 rows.append(coupling)
 
-# gate driver and decode, NMOS then PMOS
-rows.append(Row([[n("XMNB"), n("XMNT"), n("XMNBS"), n("XMNV"), n("XMNA"), n("XMNSS"),
-                  n("XMND"), n("XMNS"), n("XMNDW"), n("XMNSW"), n("XMNDS"), n("XMNSB"), n("XMNBW"), n("XMBJ")]
+# gate driver and decode: the bias input, the sinks, the replica's follower and its load, the
+# wake boost, the decode NMOS; then the PMOS copies and their switches with the decode PMOS in the
+# VDD well, and the steering pair in a well of its own on TAILS
+rows.append(Row([[n("XMNB"), n("XMNT"), n("XMNBS"), n("XMNSS"), n("XMND"), n("XMNDW"), n("XMNDS"),
+                  n("XMNS"), n("XMNSW"), n("XMF"), n("XMNP"), n("XMNPW"), n("XMNB4"), n("XMNBW"), n("XMFB")]
                  + [n(f"XM{kind}{bit}N") for bit in range(4) for kind in "RQI"],
-                 [n("XMPDMP"), n("XMPC"), n("XMPD"), n("XMPC2"), n("XMPM")]
-                 + [n(f"XM{kind}{bit}P") for bit in range(4) for kind in "RQI"]]))
+                 [n("XMPC"), n("XMPB"), n("XMPCT"), n("XMPT"), n("XMPCF"), n("XMPF"), n("XMPCL"), n("XMPL"),
+                  n("XMPFS"), n("XMPFB")]
+                 + [n(f"XM{kind}{bit}P") for bit in range(4) for kind in "RQI"],
+                 [n("XMPA"), n("XMPV")]]))
 
-# resistors, and CCII2's gate-holding PMOS chain in its own well on IB
-resistors = Row([[Resistor("c.XRNC", 4), Resistor("c.XRTB", 16), Resistor("c.XRM", 6)],
-                 [c(f"XMR{k}") for k in range(1, 9)]])
+# resistors of CCII2 and of the gate driver, and CCII2's holding element in its own well on HM
+# The holding element stands first, next to the trunks, its follower and HG's clamp beside it,
+# so that HG, HF and HV stay in this channel. HG's track is beside HM's, HF's between IB and VSS,
+# away from HM, so that HG follows HM and HF does not.
+resistors = Row([[c("XMH"), c("XMHA"), c("XMHB"), c("XMHM")],
+                 [c("XMHT"), c("XMCG"), c("XMHF"), c("XMHS")],
+                 [Resistor("c.XRNC", 4), Resistor("c.XRTB", 16), Resistor("c.XRM", 6), Resistor("c.XRPW", 7)],
+                 [Resistor("n.XRL2", 11), Resistor("n.XRSA", 2), Resistor("n.XRSV", 2)]],
+                order=["c.HG", "c.HM", "c.QFG", "IB2", "c.HF", "VSS"])
 rows.append(resistors)
 
 # CCII2 sinks and their bias, NMOS
-sinks = Row([interdigitate("c", "XMN1", "XMN2", 11, "ABBA ABBA") + split("c", "XMB", 13) + [c("XMC1")]])
+sinks = Row([interdigitate("c", "XMN1", "XMN2", 11, "ABBA ABBA") + split("c", "XMB", 13) + [c("XMC1"), c("XMC2")]])
 rows.append(sinks)
 rows.append(Row([interdigitate("c", "XMCN1", "XMCN2", 11, "ABBA") + interdigitate("c", "XM1", "XM2", 1, "ABBAAB BAABBA")
                  + [c("XMTD"), c("XMNC"), c("XMCL"), c("XMCD"), c("XSNC"), c("XSIB"), c("XSTB"), c("XSF")]]))
@@ -468,11 +483,17 @@ rows.append(Row([split("c", "XMT", 28)]))
 # CCII2 PMOS: the mirror load and bias in the VDD well, then the main pair and its cascodes, whose
 # two halves sit in wells of their own (VDD and VDDO), so each run of like units is a group
 rows.append(Row([interdigitate("c", "XML1", "XML2", 2, "ABBAAB BAABBA")
-                 + [c("XMPC"), c("XMPC2"), c("XMPC3"), c("XSG"), c("XSD1"), c("XSPC")]]
+                 + [c("XMPC"), c("XMPC2"), c("XMPC3"), c("XMPW"), c("XSG"), c("XSD1"), c("XSPC"), c("XSPB")]]
                 + [interdigitate("c", "XMP1", "XMP2", 2, run) for run in ("A", "BB", "AA", "BB", "A")]
                 + [interdigitate("c", "XMCP1", "XMCP2", 2, run) for run in ("A", "BB", "AA", "BB", "A")]))
 
-caps = [Cap("c.XCB"), Cap("c.XCM")]
+# the three 4 pF capacitors in one row, CCII2's holding capacitors in a row over them
+# The holding element's nodes are small (HF has 20 fF, HG 500 fF), so their straps are 1 um wide
+# and kept from the quiet nets: HG's strap goes straight left from XCHG's middle, and HF's, the
+# highest, stands clear of HM's under it.
+big_caps = [Cap("c.XCB"), Cap("c.XCM"), Cap("n.XCRD")]
+small_caps = [Cap("c.XCHG", 1.0), Cap("c.XCH1", 1.0), Cap("c.XCH2", 1.0), Cap("c.XCHF", 1.0)]
+caps = big_caps + small_caps
 
 
 # every device drawn whole, and once
@@ -497,6 +518,10 @@ for cap in caps:
         seen.setdefault(net, set()).add("cap")
 order = [net for net in CORE_PORTS if net in seen] + [net for net in seen if net not in CORE_PORTS and len(seen[net]) > 1]
 order = sorted(order, key=lambda net: (net not in POWER, net not in CORE_PORTS))
+# HG's trunk beside HM's, HF's beside IB's
+for net, after in (("c.HG", "c.HM"), ("c.HF", "IB2")):
+    order.remove(net)
+    order.insert(order.index(after) + 1, net)
 trunks = Trunks(order)
 X0 = trunks.right() + 3.0
 
@@ -512,10 +537,31 @@ for row in rows:
     row.wire(trunks)
 
 # capacitors beside the rows they span; their Metal5 straps may cross rows, which use no Metal5
+# In a row of capacitors the first one's bottom plate goes straight left; each further one drops
+# to a strap 3 um lower than the last, under the capacitors to its left, and each top plate rises
+# to a strap 3 um higher than the last, so that no two straps cross.
+LEVEL = 3.0
+
+
+def cap_row(row_caps, x, y, clear_last=0.0):
+    height = max(cap.size[1] for cap in row_caps)
+    for number, cap in enumerate(row_caps):
+        last = clear_last if number == len(row_caps) - 1 else 0.0
+        cap.draw(x, y, trunks, None if number == 0 else y - LEVEL * number, y + height + LEVEL * (number + 1) + last)
+        x += cap.size[0] + 4.0
+    return y + height + LEVEL * len(row_caps)
+
+
+def beside(row_caps, y):
+    """Left edge for a row of capacitors beside the rows that their plates span (with their ties)."""
+    low, high = y - 1.6, y + max(cap.size[1] for cap in row_caps) + 1.6
+    return max(row.right for row in rows if row.y - 2.2 < high and row.channel_top > low) + 6.0
+
+
 y = resistors.y + 2.0
-x = max(row.right for row in rows if row.y < y + caps[1].size[1] + 8.0 and row.channel_top > y - 4.0) + 6.0
-caps[0].draw(x, y, trunks, None, y + caps[0].size[1] + 3.0)
-caps[1].draw(x + caps[0].size[0] + 4.0, y, trunks, y - 3.0, y + caps[1].size[1] + 6.0)
+straps = cap_row(big_caps, beside(big_caps, y), y)
+small_y = straps + 3.0 + LEVEL * (len(small_caps) - 1)
+cap_row(small_caps, beside(small_caps, small_y), small_y, clear_last=3.0)
 trunks.draw()
 
 for row in rows:
