@@ -35,3 +35,4 @@ macro figures come from the sign-off benches.
 | [network-r2-zero](network-r2-zero.md) | outer loop, CCII2 (open) |
 | [core-gate-line-coupling](core-gate-line-coupling.md) | drawn core |
 | [core-extracted-n0-peaking](core-extracted-n0-peaking.md) | drawn core (open) |
+| [core-holding-element-wiring](core-holding-element-wiring.md) | drawn core, CCII2 (open) |
