@@ -248,7 +248,11 @@ the fix taken and the bench that now shows it.
        bench wakes at n = 0, steps to 15, sleeps, wakes again and steps back, each settling
        taken against another period at the same gain.
      - ``loop`` pm_vr_low_deg 48.5, 49.1 and 45.4 deg and pm_ccii2_clamp_deg 90.9, 91.6 and 86.4 deg, met;
-       ``cycle``: @CYCLE@
+       ``cycle``: settle after the gain steps in 0.57 us (tt and ff_hot), after the rewake in
+       0.59 and 0.55 us, the n = 0 levels before and after the sleep within 0.001 uA, gates within
+       1.7 mV after each READY, met; at ss_cold the run gives no figures, since the output at
+       n = 15 after the first, cold wake-up sits 3.3 uA from its level after the later clamp
+       intervals (signoff/pending)
    * - FC12
      - Records: the results table judged rows itself and showed a corner with no value as not
        measured; the attempts named scratch tools that are not kept; PDK_ROOT defaulted to a
