@@ -47,15 +47,19 @@ units and the bandwidth follows their common gate voltage.
 
 ## Results
 
-This is the first cut of the whole macro on transistors. The table holds every row of the
-specification and the project's own rows, each figure from the schematic (no layout is drawn
-yet) at the corner named, worst of the mismatch samples where a row has them. The whole circuit
-wakes by its sequencer and amplifies a 300 uA tone at the typical corner within 0.16 dB of
-20 log 16 (0.15 dB at ss_cold, 0.20 dB at ff_hot). What is not met yet stands in
-`signoff/pending` with its reason; the main misses are the bandwidth ratio over the gain codes,
-the gain error at the fast corner and under mismatch, THD at the slow corner, and CCII2's
-quasi-floating gate, which a wake-up at ss_cold leaves 65 to 70 mV off its bias. The layout,
-the Verilog-A model, the sequencer's flow and the planted faults are not built yet.
+The table holds every row of the specification and the project's own rows, each figure from
+the schematic at the corner named, worst of the mismatch samples where a row has them. The core
+(CCII2 with the feedback network) is drawn, DRC-clean and LVS-matched in its own configuration,
+but the rows below do not simulate its extraction yet. The repaired circuit holds each
+quasi-floating gate with a PMOS whose well and gate follow the mean of its ends, so its current
+is far less one-sided than the first circuit's stacks (4 to 7 times more one way than the other at
+0.2 V in CCII2, against 110 to 525 times) and the class AB stage keeps its quiescent under a long
+tone, and THD over every harmonic to the fifteenth is met at
+every corner. What is not met yet stands in `signoff/pending` with its reason; the main misses are
+the bandwidth ratio over the gain codes, the gain error under mismatch, and CCII2's
+quasi-floating gate after a wake-up at ss_cold, which leaves the output drifting by about 1 uA
+over the next microseconds, so the wake-up rows give no figure there. The Verilog-A model, the
+sequencer's flow and the planted faults are not built yet.
 
 Figures from the local .ci/run of 2026-12-24 on commit 77f72e8; worst of the mismatch samples where a row has them.
 
