@@ -173,7 +173,7 @@ IB, and takes CCII2's own bias with it. At the release the gate steps by 140 mV.
 stiffer copy of VBN than IB, or a release once G has settled, is what we would try next; neither was
 built here.
 
-## Measured (scratch benches in runs/ccii, ngspice, kit corners; ideal loads around the block)
+## Measured (scratch benches, not kept: ngspice, kit corners, ideal loads around the block)
 
 | figure | tt | ss_cold | ff_hot | deck |
 |---|---|---|---|---|
