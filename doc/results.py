@@ -70,7 +70,7 @@ def read_values(path):
             name, netlist = record["row"], record["netlist"]
         except (KeyError, TypeError, ValueError) as error:
             raise RecordError(f"{path}:{number}: not a row of values") from error
-        corner = next((c for c in CORNERS if where == c or where.startswith(c + "_sample")), None)
+        corner = next((c for c in CORNERS if where == c or where.startswith(c + " sample ")), None)
         if corner is None:
             raise RecordError(f"{path}:{number}: unknown corner {where}")
         values.setdefault(name, {}).setdefault(corner, []).append(value)

@@ -61,41 +61,57 @@ quasi-floating gate after a wake-up at ss_cold, which leaves the output drifting
 over the next microseconds, so the wake-up rows give no figure there. The Verilog-A model, the
 sequencer's flow and the planted faults are not built yet.
 
-Figures from the local .ci/run of 2026-12-24 on commit 77f72e8; worst of the mismatch samples where a row has them.
+Figures and statuses from signoff's table of the local .ci/run of 2026-12-24 on commit 62df7ca; the worst sample at each corner where a row has mismatch samples.
 
 | Row | Limit | tt | ss_cold | ff_hot | View | Status |
 |---|---|---|---|---|---|---|
-| bandwidth | at least 10 MHz | 12.99 | 11.31 | 15.89 | schematic | met |
-| bandwidth_ratio | at most 1.8 | 2.585 | 2.761 | 2.289 | schematic | missed |
-| gain_error | at most 0.4 dB | 0.3274 | 0.1878 | 0.4929 | schematic | missed |
-| gain_error_mismatch | at most 0.4 dB | 0.5117 | 9.21 | 0.6688 | schematic | missed |
-| thd | at most -40 dB | -41.06 | -38.84 | -40.76 | schematic | missed |
-| output_quiescent | at most 30 uA | 22.67 | 17.32 | 28.41 | schematic | met |
-| wake | at most 3 us | 0.8721 | 1.062 | 0.6874 | schematic | met |
-| sleep_current | at most 2 uA |  |  | 1.216 | schematic | met |
-| active_power | at most 0.9 mW | 0.6645 |  |  | schematic | met |
-| function_typical | at most 0.4 dB | 0.1543 |  |  | schematic | met |
-| function | at most 0.4 dB | 0.1543 | 0.1523 | 0.2038 | schematic | met |
-| startup | at most 3 us | 0.8795 | 1.071 | 0.6909 | schematic | met |
-| phase_margin_outer | at least 45 deg | 49.53 | 47.84 | 50.4 | schematic | met |
-| phase_margin_ccii1 | at least 45 deg | 53.83 | 53.5 | 51.49 | schematic | met |
-| phase_margin_ccii2 | at least 45 deg | 71.43 | 83.92 | 69.76 | schematic | met |
-| phase_margin_reference | at least 45 deg | 70.48 | 76.37 | 67.99 | schematic | met |
+| bandwidth | at least 10 MHz | 13.01 | 11.57 | 15.34 | schematic | met on the schematic |
+| bandwidth_ratio | at most 1.8 | 2.501 | 2.627 | 2.28 | schematic | missed on the schematic |
+| gain_error | at most 0.4 dB | 0.1582 | 0.1068 | 0.2064 | schematic | met on the schematic |
+| gain_error_mismatch | at most 0.4 dB | 0.4604 | 0.5488 | 0.4446 | schematic | missed on the schematic |
+| thd | at most -40 dB | -43.8 | -42.58 | -43.54 | schematic | met on the schematic |
+| output_quiescent | at most 30 uA | 22.9 | 17.83 | 28.03 | schematic | met on the schematic |
+| wake | at most 3 us | no value | no value | no value | none | not measured |
+| sleep_current | at most 2 uA |  |  | 1.245 | schematic | met on the schematic |
+| active_power | at most 0.9 mW | 0.7006 |  |  | schematic | met on the schematic |
+| function_typical | at most 0.4 dB | 0.1272 |  |  | schematic | met on the schematic |
+| function | at most 0.4 dB | no value | no value | no value | none | not measured |
+| startup | at most 3 us | no value | no value | no value | none | not measured |
+| phase_margin_outer | at least 45 deg | 51.89 | 47.81 | 53.65 | schematic | met on the schematic |
+| phase_margin_ccii1 | at least 45 deg | 51.6 | 51.98 | 48.74 | schematic | met on the schematic |
+| phase_margin_ccii2 | at least 45 deg | 67.47 | 83.76 | 60.83 | schematic | met on the schematic |
+| phase_margin_reference | at least 45 deg | 71.43 | 78.42 | 66.81 | schematic | met on the schematic |
 | model_agreement | at most 10 % | no value | no value | no value | none | not measured |
 | sequencer_bench | at most 0 | 0 |  |  | configured | met |
 | flow_setup_slack | at least 0 ns | no value |  |  | none | not measured |
 | flow_hold_slack | at least 0 ns | no value |  |  | none | not measured |
 | flow_violations | at most 0 | no value |  |  | none | not measured |
-| output_noise | at most 10 pA/rtHz | 113.6 | 100.6 | 125.5 | schematic | missed (stretch) |
+| output_noise | at most 10 pA/rtHz | 112.3 | 101.9 | 122 | schematic | missed on the schematic (stretch) |
 | dynamic_range | at least 75 dB | no value | no value | no value | none | not measured (stretch) |
-| qfg_at_operating_point | at most 5 mV | 2.224 | 1.915 | 3.852 | schematic | met |
-| qfg_at_ready | at most 10 mV | 4.769 | 65.02 | 5.323 | schematic | missed |
-| qfg_at_ready_startup | at most 10 mV | 4.766 | 70.37 | 5.324 | schematic | missed |
-| iref_in_sleep | at least 0 mV | 1197 | 1137 | 1257 | schematic | met |
-| ready_before_active_window | at least 1 | 1 | 1 | 1 | schematic | met |
-| thd_with_mixer_dc | at most -40 dB | -44.06 | -43.85 | -44.85 | schematic | met |
+| qfg_at_operating_point | at most 5 mV | 1.288 | 0.6234 | 3.264 | schematic | met on the schematic |
+| qfg_at_ready | at most 10 mV | no value | no value | no value | none | not measured |
+| qfg_at_ready_startup | at most 10 mV | no value | no value | no value | none | not measured |
+| iref_in_sleep | at least 0 mV | 1197 | 1137 | 1257 | schematic | met on the schematic |
+| ready_before_active_window | at least 1 | 1 | 1 | 1 | schematic | met on the schematic |
+| phase_margin_vr_low | at least 45 deg | 48.47 | 49.06 | 45.44 | schematic | met on the schematic |
+| phase_margin_ccii2_clamped | at least 45 deg | 90.9 | 91.63 | 86.43 | schematic | met on the schematic |
+| gain_step | at most 3 us | no value | no value | no value | none | not measured |
+| rewake | at most 3 us | no value | no value | no value | none | not measured |
+| rewake_level | at most 1 uA | no value | no value | no value | none | not measured |
+| qfg_at_ready_cycle | at most 10 mV | no value | no value | no value | none | not measured |
+| thd_with_mixer_dc | at most -40 dB | -44.63 | -43.79 | -46.69 | schematic | met on the schematic |
+| second_state_broken | at most 50 mV | 1.462 | 2.97 | 0.704 | schematic | met on the schematic |
+| hold_thd | at most -40 dB | -43.8 | -42.6 | -43.52 | schematic | met on the schematic |
+| hold_quiescent | at most 30 uA | 23.54 | 18.62 | 28.3 | schematic | met on the schematic |
+| hold_quiescent_change | -2 to 2 uA | 0.6431 | 0.7877 | 0.2496 | schematic | met on the schematic |
+| hold_gate_level | at most 3 mV | 2.206 | 2.286 | 1.048 | schematic | met on the schematic |
 
-The table is generated by `doc/results.py` from the run named in its first line.
+The table is generated by `doc/results.py` from the run named in its first line. A row whose
+bench gave no figures at one corner has no value at any corner in signoff's records; the figures
+of the other corners are in the row's reason in `signoff/pending`. The drawn core's own
+configuration, in the same run, ended SIGNOFF PASS: DRC and LVS clean (154 devices, 21 ports),
+86,465 um2, the units' gate coupling 0.6058 to 0.6062 against 0.602 to 0.618, and its gates
+within 3.09 mV of their bias at the operating point (ff_hot worst).
 
 ## Pins
 
