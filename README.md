@@ -139,6 +139,9 @@ python3 -m pip install -r requirements.txt
 make check
 ```
 
+The specification names numpy and scipy for the measurements; they import numpy alone, so
+requirements.txt installs numpy (and pytest for the tests) and not scipy.
+
 `make` alone builds the sequencer's netlist from the RTL, and `make layout` the drawn core's GDS
 from its KLayout script. `make check` runs the measurement tests and then `signoff run` whole on
 each configuration in `signoff/`: `signoff/volant_core.toml` (the drawn core: DRC, LVS and its
