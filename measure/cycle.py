@@ -8,7 +8,7 @@ import sys
 import numpy as np
 
 from . import timing
-from .post import emit, output_current, qfg_columns, run_folder
+from .post import emit, output_current, qfg_columns, run
 from .wrdata import MeasureError, read, vector
 
 # event times of benches/cycle.sp
@@ -82,15 +82,14 @@ def figures(data, path="cycle.txt"):
     }
 
 
+def cycle(folder):
+    path = folder / "cycle.txt"
+    for name, value in figures(read(path), path).items():
+        emit(name, value)
+
+
 def main():
-    try:
-        path = run_folder() / "cycle.txt"
-        for name, value in figures(read(path), path).items():
-            emit(name, value)
-    except MeasureError as error:
-        print(f"measure: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return run(cycle)
 
 
 if __name__ == "__main__":

@@ -4,14 +4,12 @@ Run after benches/hold.sp as `python3 -m measure.hold`; prints `name = value` li
 with a non-zero exit on a missing or garbled file or a figure that cannot be taken.
 """
 import math
-import os
-import pathlib
 import sys
 
 import numpy as np
 
 from . import spectrum
-from .post import emit, node, qfg_pairs
+from .post import emit, node, qfg_pairs, run
 from .wrdata import MeasureError, read, vector
 
 TONE_HZ = 1e6
@@ -105,15 +103,7 @@ def hold(folder):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    try:
-        if not folder:
-            raise MeasureError("SIGNOFF_DIR is not set")
-        hold(pathlib.Path(folder))
-    except MeasureError as error:
-        print(f"measure: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return run(hold)
 
 
 if __name__ == "__main__":

@@ -308,8 +308,13 @@ def main(argv=None):
     if len(argv) != 1 or argv[0] not in benches:
         print(f"usage: python3 -m measure.post {{{','.join(benches)}}}", file=sys.stderr)
         return 2
+    return run(benches[argv[0]])
+
+
+def run(measure):
+    """Measure the run folder; a figure that cannot be taken ends with exit status 1."""
     try:
-        benches[argv[0]](run_folder())
+        measure(run_folder())
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1
