@@ -21,3 +21,9 @@ script gives no THD when the fundamental is more than 2 % from 300 uA.
 | ff_hot | -40.76 dB (293.9 uA) | -39.86 dB (299.7 uA) | -44.85, -44.33 dB |
 
 With the whole count the THD row is missed at every corner, not at ss_cold alone.
+
+With the repaired holding elements the 7 us record failed its own check at ss_cold: the window
+drifted by 0.30% of the fundamental, since each gate takes a step through its battery when the
+tone starts and recovers it over tens of microseconds. The record is now the tone's last 4 us
+after 100 us. In the sign-off run of commit 62df7ca THD is then -43.8 (tt), -42.6 (ss_cold) and
+-43.5 dB (ff_hot) over harmonics 2 to 15, and the row is met.
