@@ -40,21 +40,21 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # each configuration ends in its own verdict; make fails if any of them fails
-signoff: all layout
+signoff: all layout extraction
 	for config in $(CONFIGS); do $(SIGNOFF) validate $$config || exit 1; done
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 check: test signoff
 
 # one bench at the typical corner while designing, e.g. make sim-ac
-sim-%: all
+sim-%: all layout extraction
 	$(SIGNOFF) sim $(CONFIG) $* --corner tt
 
 clean:
 	rm -rf build
 
 # drawn core: the GDS from its KLayout script, and the schematic that LVS compares it with
-.PHONY: layout
+.PHONY: layout extraction
 LAYOUT_NETLISTS := ip/volant_core.spice ip/volant_ccii2.spice ip/volant_feedback.spice
 
 layout: build/layout/volant_core.gds build/layout/volant_core.spice
@@ -72,3 +72,11 @@ doc/volant_core.png: layout/volant_core.py $(LAYOUT_NETLISTS)
 build/layout/volant_core.spice: $(LAYOUT_NETLISTS)
 	mkdir -p $(@D)
 	grep -hv '^Cw_' $^ > $@
+
+# the core's extraction as the macro's benches simulate it: Magic's netlist (signoff extract),
+# each device's fingers merged into one
+extraction: build/layout/volant_core_sim.spice
+
+build/layout/volant_core_sim.spice: build/layout/volant_core.gds build/layout/volant_core.spice layout/merge_fingers.py
+	$(SIGNOFF) extract signoff/volant_core.toml volant_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/volant_core.spice $@

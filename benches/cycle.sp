@@ -1,9 +1,7 @@
 volant-conveyor cycle: gain steps and a sleep while awake, with 10 uA drawn from IIN
 .include $ROOT/ip/volant.spice
 .include $ROOT/benches/fixture.spice
-* KLU: at ss_cold the default sparse solver reorders its matrix at nearly every step (the note
-* "Whole-circuit transients slow at ss_cold")
-.options klu
+.include $ROOT/benches/sequencer_clock.inc
 .param n=15 vr={vdd} idc=-10u
 
 Iin mid iin dc {idc}
@@ -15,17 +13,11 @@ Vpd pd_src 0 pwl(0 {vdd} 0.5u {vdd} 0.5002u 0 7.5u 0 7.5002u {vdd} 9u {vdd} 9.00
 
 * CLK runs 140 cycles after each event, past READY, and rests low in between: the sequencer is
 * static after READY, and a gate-level clock would only slow the run
-Vclk1 clk1 0 pulse(0 {vdd} 0.507u 0.1n 0.1n 9.9n 20n 140)
-Vclk2 clk2 0 pulse(0 {vdd} 4.007u 0.1n 0.1n 9.9n 20n 140)
-Vclk3 clk3 0 pulse(0 {vdd} 9.007u 0.1n 0.1n 9.9n 20n 140)
-Vclk4 clk4 0 pulse(0 {vdd} 12.507u 0.1n 0.1n 9.9n 20n 140)
+Xclk1 clk1 clock_burst start=0.507u cycles=140
+Xclk2 clk2 clock_burst start=4.007u cycles=140
+Xclk3 clk3 clock_burst start=9.007u cycles=140
+Xclk4 clk4 clock_burst start=12.507u cycles=140
 Bclk clk_src 0 v = v(clk1) + v(clk2) + v(clk3) + v(clk4)
-* no signal: breakpoints 0.2 to 1.6 ns after each rising CLK edge, where the flops switch, as in
-* the other whole-circuit benches (the note "Wake-up transient stopped by the simulator")
-Vedge1 edge1 0 pulse(0 0 0.5072u 0.2n 0.4n 0.8n 20n 140)
-Vedge2 edge2 0 pulse(0 0 4.0072u 0.2n 0.4n 0.8n 20n 140)
-Vedge3 edge3 0 pulse(0 0 9.0072u 0.2n 0.4n 0.8n 20n 140)
-Vedge4 edge4 0 pulse(0 0 12.5072u 0.2n 0.4n 0.8n 20n 140)
 Xdut vdd 0 vddo iref iin iout vr g0 g1 g2 g3 pd clk ready volant
 * the supply's level for the gain pulse
 Vlevel level 0 {vdd}

@@ -1,22 +1,14 @@
 volant-conveyor startup: supplies from 0 V with PD high, then PD falls, n = 15, 10 uA drawn from IIN
 .include $ROOT/ip/volant.spice
 .include $ROOT/benches/fixture.spice
-* KLU: at ss_cold the default sparse solver reorders its matrix at nearly every step (the note
-* "Whole-circuit transients slow at ss_cold")
-.options klu
+.include $ROOT/benches/sequencer_clock.inc
 .param n=15 vr={vdd} idc=-10u
 
 Iin mid iin dc {idc}
 * supplies ramp over 2 us; PD, driven from the bench supply, is high throughout and falls at
 * 3 us; CLK runs from 2.5 us for 175 cycles, past READY (in sleep the pin gate stops it anyway)
 Vpd pd_src 0 pwl(0 0 2u {vdd} 3u {vdd} 3.0002u 0)
-Vclk clk_src 0 pulse(0 {vdd} 2.507u 0.1n 0.1n 9.9n 20n 175)
-* no signal: breakpoints 0.2 to 1.6 ns after each rising CLK edge, where the flops switch.
-* After a breakpoint ngspice steps at most a tenth of the gap to the next one, so the flops
-* switch in short steps. A long step there can diverge, and the run then stops (the note
-* "Wake-up transient stopped by the simulator")
-Vedge edge 0 pulse(0 0 2.5072u 0.2n 0.4n 0.8n 20n 175)
-Redge edge 0 1meg
+Xclk clk_src clock_burst start=2.507u cycles=175
 Xdut vdd 0 vddo iref iin iout vr g0 g1 g2 g3 pd clk ready volant
 
 .control

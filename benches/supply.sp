@@ -1,22 +1,14 @@
 volant-conveyor supply: asleep with CLK running, then idle and awake, n = 15, VR at the top
 .include $ROOT/ip/volant.spice
 .include $ROOT/benches/fixture.spice
-* KLU: at ss_cold the default sparse solver reorders its matrix at nearly every step (the note
-* "Whole-circuit transients slow at ss_cold")
-.options klu
+.include $ROOT/benches/sequencer_clock.inc
 .param n=15 vr={vdd}
 
 Iin mid iin dc 0
 * asleep to 2 us with CLK running and the reference current still forced into IREF, then
 * awake and idle with CLK running after READY
 Vpd pd_src 0 pwl(0 {vdd} 2u {vdd} 2.0002u 0)
-Vclk clk_src 0 pulse(0 {vdd} 7n 0.1n 0.1n 9.9n 20n)
-* no signal: breakpoints 0.2 to 1.6 ns after each rising CLK edge, where the flops switch.
-* After a breakpoint ngspice steps at most a tenth of the gap to the next one, so the flops
-* switch in short steps. A long step there can diverge, and the run then stops (the note
-* "Wake-up transient stopped by the simulator")
-Vedge edge 0 pulse(0 0 7.2n 0.2n 0.4n 0.8n 20n)
-Redge edge 0 1meg
+Xclk clk_src clock_burst start=7n
 Xdut vdd 0 vddo iref iin iout vr g0 g1 g2 g3 pd clk ready volant
 
 .control

@@ -1,9 +1,7 @@
 volant-conveyor system: wake-up by the sequencer with 10 uA drawn from IIN, then a 1 MHz tone, n = 15
 .include $ROOT/ip/volant.spice
 .include $ROOT/benches/fixture.spice
-* KLU: at ss_cold the default sparse solver reorders its matrix at nearly every step (the note
-* "Whole-circuit transients slow at ss_cold")
-.options klu
+.include $ROOT/benches/sequencer_clock.inc
 * 300 uA at the output is 18.75 uA at the input; the tone starts once the active point is taken
 .param n=15 vr={vdd} idc=-10u amp=18.75u
 
@@ -11,13 +9,7 @@ Iin mid iin sin({idc} {amp} 1meg 12.5u)
 * PD falls at 0.5 us; CLK runs 160 cycles, past READY, then rests low: after READY the
 * sequencer is static, and the edges of a gate-level clock would only slow the run
 Vpd pd_src 0 pwl(0 {vdd} 0.5u {vdd} 0.5002u 0)
-Vclk clk_src 0 pulse(0 {vdd} 7n 0.1n 0.1n 9.9n 20n 160)
-* no signal: breakpoints 0.2 to 1.6 ns after each rising CLK edge, where the flops switch.
-* After a breakpoint ngspice steps at most a tenth of the gap to the next one, so the flops
-* switch in short steps. A long step there can diverge, and the run then stops (the note
-* "Wake-up transient stopped by the simulator")
-Vedge edge 0 pulse(0 0 7.2n 0.2n 0.4n 0.8n 20n 160)
-Redge edge 0 1meg
+Xclk clk_src clock_burst start=7n cycles=160
 Xdut vdd 0 vddo iref iin iout vr g0 g1 g2 g3 pd clk ready volant
 
 .control

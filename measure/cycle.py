@@ -35,7 +35,7 @@ def settle(time, current, start, stop, reference):
 
 
 def figures(data, path="cycle.txt"):
-    """{name: value} of the record; a missing edge or an unsettled output raises MeasureError."""
+    """({name: value}, [failures]) of the record; a missing vector or gain step raises MeasureError."""
     time = data["time"]
     current = output_current(data, path)
     supply = float(np.max(vector(data, "v(vdd)", path)))
@@ -56,36 +56,51 @@ def figures(data, path="cycle.txt"):
         "rewake": (REWAKE, STEP_UP, gain_0_first),
         "step_up": (STEP_UP, END, gain_15_first),
     }
-    result = {}
+    settled = {}
+    failures = []
     worst_gate = 0.0
     gates = qfg_columns(data, path)
     for name, (start, stop, reference) in periods.items():
-        settled = settle(time, current, start, stop, reference)
         rise = timing.first_rise(time, ready, supply / 2, start)
         if rise is None or start + rise > stop:
-            raise MeasureError(f"{path}: READY does not rise after {name}")
-        if rise < settled:
-            raise MeasureError(f"{path}: READY rises {rise * 1e6:.3f} us after {name}, before "
-                               f"the output settles at {settled * 1e6:.3f} us")
-        result[f"{name}_settle_us"] = settled * 1e6
+            failures.append(f"READY does not rise after {name}")
+            continue
         late = (time >= start + rise) & (time <= stop)
         for _, gate, bias in gates:
             worst_gate = max(worst_gate, float(np.max(np.abs(gate[late] - bias[late]))))
+        try:
+            settle_s = settle(time, current, start, stop, reference)
+        except MeasureError as error:
+            failures.append(f"the output does not settle after {name}: {error}")
+            continue
+        if rise < settle_s:
+            failures.append(f"READY rises {rise * 1e6:.3f} us after {name}, before the output "
+                            f"settles at {settle_s * 1e6:.3f} us")
+            continue
+        settled[name] = settle_s * 1e6
 
-    return {
-        "step_settle_us": max(result["step_up_settle_us"], result["step_down_settle_us"]),
-        "rewake_settle_us": result["rewake_settle_us"],
-        "wake_settle_us": result["wake_settle_us"],
+    # a figure whose period failed is left out, so its row has no value; the others stand
+    result = {
         "rewake_shift_ua": abs(gain_0_second - gain_0_first) * 1e6,
         "gain_15_shift_ua": abs(gain_15_second - gain_15_first) * 1e6,
-        "qfg_ready_error_mv": worst_gate * 1e3,
     }
+    if "step_up" in settled and "step_down" in settled:
+        result["step_settle_us"] = max(settled["step_up"], settled["step_down"])
+    for name in ("rewake", "wake"):
+        if name in settled:
+            result[f"{name}_settle_us"] = settled[name]
+    if not any(reason.startswith("READY does not rise") for reason in failures):
+        result["qfg_ready_error_mv"] = worst_gate * 1e3
+    return result, failures
 
 
 def cycle(folder):
     path = folder / "cycle.txt"
-    for name, value in figures(read(path), path).items():
+    result, failures = figures(read(path), path)
+    for name, value in result.items():
         emit(name, value)
+    for reason in failures:
+        print(f"measure: {path}: {reason}", file=sys.stderr)
 
 
 def main():

@@ -3,7 +3,6 @@
 Run after benches/hold.sp as `python3 -m measure.hold`; prints `name = value` lines and ends
 with a non-zero exit on a missing or garbled file or a figure that cannot be taken.
 """
-import math
 import sys
 
 import numpy as np
@@ -25,8 +24,8 @@ BEFORE = (25e-6, 30e-6)
 HELD = (210e-6, 230e-6)
 AFTER = (320e-6, 330e-6)
 # short names of the gates of the benches' one list, for the printed figures
-QFG_LABELS = {"xbias.gp": "reference", "xccii1.qfg": "ccii1", "xcore.xccii2.qfg": "ccii2",
-              "xcore.xnet.cg": "network"}
+QFG_LABELS = {"xbias.gp": "reference", "xccii1.qfg": "ccii1", "xcore.xccii2_qfg": "ccii2",
+              "xcore.xnet_cg": "network"}
 
 
 def window_mean(time, signal, start, stop):
@@ -42,13 +41,12 @@ def thd(time, current):
     end = np.interp(TONE_OFF, time, current)
     time = np.append(time[keep], TONE_OFF)
     current = np.append(current[keep], end)
-    amplitudes, _ = spectrum.harmonics(time, current, TONE_HZ, THD_PERIODS, count=HARMONICS)
-    fundamental = amplitudes[0]
+    result = spectrum.distortion(time, current, TONE_HZ, THD_PERIODS, count=HARMONICS)
+    fundamental = result["fundamental"]
     if abs(fundamental - PEAK_A) > PEAK_TOLERANCE * PEAK_A:
         raise MeasureError(f"fundamental {fundamental * 1e6:.1f} uA, not within "
                            f"{PEAK_TOLERANCE:.0%} of {PEAK_A * 1e6:.0f} uA")
-    ratio = amplitudes[1:] / fundamental
-    return 20 * math.log10(math.sqrt(float(np.sum(ratio**2)))), fundamental
+    return float(result["thd_db"]), fundamental
 
 
 def gate_shift(time, difference):

@@ -248,7 +248,12 @@ def wake(folder, name, settle_end, active, tone_start=None):
     if abs(last - reference) > ACTIVE_AGREEMENT_A:
         failed.append(f"the output at {settle_end * 1e6:.3g} us is {(last - reference) * 1e6:+.3g} "
                       f"uA from the active point at {active[0] * 1e6:.3g} to {active[1] * 1e6:.3g} us")
-    settle = timing.settle_time(time[window], current[window], reference, SETTLE_BAND_A, pd_fall)
+    try:
+        settle = timing.settle_time(time[window], current[window], reference, SETTLE_BAND_A,
+                                    pd_fall)
+    except MeasureError as error:
+        settle = None
+        failed.append(f"the output does not settle: {error}")
     if ready is None:
         failed.append("READY never rises")
     else:
@@ -257,9 +262,11 @@ def wake(folder, name, settle_end, active, tone_start=None):
         worst = max(float(np.max(np.abs(gate_v[late] - bias_v[late])))
                     for _, gate_v, bias_v in qfg_columns(data, path))
         emit("qfg_ready_error_mv", worst * 1e3)
-        if ready < settle:
+        if settle is not None and ready < settle:
             failed.append(f"READY rises at {ready * 1e6:.3f} us, before the output settles "
                           f"at {settle * 1e6:.3f} us")
+    # an unsettled output leaves settle_us out, so its row has no value and fails; the other
+    # figures of the run stand
     if failed:
         for reason in failed:
             print(f"measure: {reason}; no settle_us", file=sys.stderr)
@@ -275,8 +282,6 @@ def wake(folder, name, settle_end, active, tone_start=None):
         emit("tone_gain_db", gain_db)
         emit("tone_error_db", abs(gain_db - 20 * math.log10(16)))
         emit("tone_thd_db", result["thd_db"])
-    if failed:
-        raise MeasureError("; ".join(failed))
 
 
 def system(folder):

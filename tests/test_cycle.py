@@ -6,8 +6,8 @@ from measure.wrdata import MeasureError, read
 
 TAU = 0.2e-6
 GATES = ("xdut.xanalog.xbias.gp", "xdut.xanalog.xbias.vbpq", "xdut.xanalog.xccii1.qfg",
-         "xdut.xanalog.ib1", "xdut.xanalog.xcore.xccii2.qfg", "xdut.xanalog.ib2",
-         "xdut.xanalog.xcore.xnet.cg", "xdut.xanalog.xcore.xnet.vg")
+         "xdut.xanalog.ib1", "xdut.xanalog.xcore.xccii2_qfg", "xdut.xanalog.ib2",
+         "xdut.xanalog.xcore.xnet_cg", "xdut.xanalog.xcore.xnet_vg")
 
 
 def record(taus=(TAU, TAU, TAU, TAU), ready_delay=2.5e-6, levels=(-160e-6, -10e-6),
@@ -37,43 +37,51 @@ def record(taus=(TAU, TAU, TAU, TAU), ready_delay=2.5e-6, levels=(-160e-6, -10e-
 
 
 def test_settling_times_of_known_steps():
-    result = cycle.figures(record(taus=(0.1e-6, 0.2e-6, 0.3e-6, 0.15e-6)))
+    result, failures = cycle.figures(record(taus=(0.1e-6, 0.2e-6, 0.3e-6, 0.15e-6)))
+    assert failures == []
     assert result["wake_settle_us"] == pytest.approx(0.1 * np.log(160 / 3), rel=0.02)
     assert result["step_settle_us"] == pytest.approx(0.2 * np.log(150 / 3), rel=0.02)
     assert result["rewake_settle_us"] == pytest.approx(0.3 * np.log(10 / 3), rel=0.02)
 
 
 def test_worst_step_in_both_orders():
-    down = cycle.figures(record(taus=(TAU, 0.3e-6, TAU, 0.1e-6)))["step_settle_us"]
-    up = cycle.figures(record(taus=(TAU, 0.1e-6, TAU, 0.3e-6)))["step_settle_us"]
+    down = cycle.figures(record(taus=(TAU, 0.3e-6, TAU, 0.1e-6)))[0]["step_settle_us"]
+    up = cycle.figures(record(taus=(TAU, 0.1e-6, TAU, 0.3e-6)))[0]["step_settle_us"]
     assert down == pytest.approx(0.3 * np.log(150 / 3), rel=0.02)
     assert up == pytest.approx(0.3 * np.log(150 / 3), rel=0.02)
 
 
 def test_rewake_level_against_the_first_period():
-    result = cycle.figures(record(rewake_level=-11.5e-6))
+    result, _ = cycle.figures(record(rewake_level=-11.5e-6))
     assert result["rewake_shift_ua"] == pytest.approx(1.5, rel=1e-3)
     assert result["gain_15_shift_ua"] == pytest.approx(0.0, abs=1e-3)
 
 
 def test_rewake_off_its_level_does_not_settle():
-    # 5 uA away from the first period's level: never within 3 uA of it
-    with pytest.raises(MeasureError):
-        cycle.figures(record(rewake_level=-15e-6))
+    # 5 uA away from the first period's level: never within 3 uA of it, and the step down is
+    # taken against that level too; the wake-up's figure stands
+    result, failures = cycle.figures(record(rewake_level=-15e-6))
+    assert "rewake_settle_us" not in result and "step_settle_us" not in result
+    assert result["rewake_shift_ua"] == pytest.approx(5.0, rel=1e-3)
+    assert "wake_settle_us" in result
+    assert len(failures) == 2 and "after rewake" in " ".join(failures)
 
 
 def test_gate_error_after_ready():
-    assert cycle.figures(record(gate_error=-7e-3))["qfg_ready_error_mv"] == pytest.approx(7.0)
+    assert cycle.figures(record(gate_error=-7e-3))[0]["qfg_ready_error_mv"] == pytest.approx(7.0)
 
 
 def test_ready_before_settling_fails():
-    with pytest.raises(MeasureError, match="before the output settles"):
-        cycle.figures(record(taus=(TAU, 0.6e-6, TAU, TAU), ready_delay=1.0e-6))
+    result, failures = cycle.figures(record(taus=(TAU, 0.6e-6, TAU, TAU), ready_delay=1.0e-6))
+    assert "step_settle_us" not in result
+    assert any("before the output settles" in reason for reason in failures)
 
 
 def test_ready_missing_fails():
-    with pytest.raises(MeasureError, match="READY does not rise"):
-        cycle.figures(record(ready_delay=5e-6))
+    result, failures = cycle.figures(record(ready_delay=5e-6))
+    for name in ("step_settle_us", "rewake_settle_us", "wake_settle_us", "qfg_ready_error_mv"):
+        assert name not in result
+    assert len(failures) == 4 and all("READY does not rise" in reason for reason in failures)
 
 
 def test_no_gain_step_fails():

@@ -7,8 +7,8 @@ from measure.wrdata import MeasureError
 
 F0 = 1e6
 NODES = {"reference": ("xbias.gp", "xbias.vbpq", 0.70), "ccii1": ("xccii1.qfg", "ib1", 0.40),
-         "ccii2": ("xcore.xccii2.qfg", "ib2", 0.23),
-         "network": ("xcore.xnet.cg", "xcore.xnet.vg", 0.15)}
+         "ccii2": ("xcore.xccii2_qfg", "ib2", 0.23),
+         "network": ("xcore.xnet_cg", "xcore.xnet_vg", 0.15)}
 
 
 def record(path, shifts=None, peak=300e-6, harmonics=None, iq=(20e-6, 18e-6), kicks=None,
@@ -107,7 +107,7 @@ def test_missing_record_fails(tmp_path):
 def test_missing_gate_fails(tmp_path):
     path = record(tmp_path / "hold.txt")
     lines = path.read_text().splitlines()
-    column = lines[0].split().index("v(xdut.xcore.xccii2.qfg)")
+    column = lines[0].split().index("v(xdut.xcore.xccii2_qfg)")
     trimmed = [" ".join(field for index, field in enumerate(line.split()) if index != column)
                for line in lines]
     path.write_text("\n".join(trimmed) + "\n")

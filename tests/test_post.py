@@ -28,6 +28,18 @@ def passes(bench, folder, monkeypatch, capsys):
     return figures
 
 
+def unsettled(folder, monkeypatch, capsys, reason):
+    """The run stands, without settle_us, and says why on stderr."""
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    code = post.main(["system"])
+    out, err = capsys.readouterr()
+    assert code == 0
+    names = [line.split(" = ")[0] for line in out.splitlines() if not line.startswith("#")]
+    assert "settle_us" not in names
+    assert "tone_error_db" in names
+    assert reason in err and "no settle_us" in err
+
+
 def fails(bench, folder, monkeypatch, capsys, absent=()):
     code, figures = run(bench, folder, monkeypatch, capsys)
     assert code != 0
@@ -215,7 +227,7 @@ def test_worst_gate_at_ready_in_both_orders(qfg, tmp_path, monkeypatch, capsys):
 
 def test_ready_before_the_output_settles_fails(tmp_path, monkeypatch, capsys):
     system_case(tmp_path, settle_after=2.0e-6, ready_after=1.5e-6)
-    fails("system", tmp_path, monkeypatch, capsys, absent=["settle_us"])
+    unsettled(tmp_path, monkeypatch, capsys, "before the output settles")
 
 
 def test_ready_after_the_output_settles_passes(tmp_path, monkeypatch, capsys):
@@ -238,12 +250,12 @@ def test_settling_is_against_the_later_active_point(tmp_path, monkeypatch, capsy
 def test_record_away_from_the_active_point_fails(changes, tmp_path, monkeypatch, capsys):
     # a slow drift over the record, or an output that moves on after the settling window
     system_case(tmp_path, **changes)
-    fails("system", tmp_path, monkeypatch, capsys, absent=["settle_us"])
+    unsettled(tmp_path, monkeypatch, capsys, "from the active point")
 
 
 def test_unsettled_output_fails(tmp_path, monkeypatch, capsys):
     system_case(tmp_path, settle_after=post.SYSTEM_SETTLE_END)
-    fails("system", tmp_path, monkeypatch, capsys, absent=["settle_us"])
+    unsettled(tmp_path, monkeypatch, capsys, "does not settle")
 
 
 @pytest.mark.parametrize("damage", ["short", "no_ready", "no_gate", "nan"])
@@ -367,4 +379,4 @@ def test_a_figure_that_is_not_finite_is_not_printed(capsys):
 def test_the_gate_list_holds_pairs():
     pairs = post.qfg_pairs()
     assert len(pairs) == 4
-    assert ("xcore.xccii2.qfg", "ib2") in pairs
+    assert ("xcore.xccii2_qfg", "ib2") in pairs
