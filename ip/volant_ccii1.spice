@@ -54,8 +54,8 @@ XMCD QFG CLAMPB QFG VSS sg13_lv_nmos w=0.15u l=0.13u ng=1  $ half-size dummy, ca
 XMCG HG CLAMP HV VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  $ sets XMH's V_SG at wake: XMHT alone takes 0.5 ms
 
 * Miller compensation, G to X
-XRM G GM VSS rsil w=0.5u l=362u  $ nulling resistor 5 kohm; rsil holds it over the corners
-XCM GM X cap_cmim w=22.4u l=22.4u  $ Miller capacitor 0.75 pF: the damper lowers Z at X; 54 deg tt, 58 ss
+XRM G GM VSS rsil w=0.5u l=434u  $ nulling resistor 6 kohm; rsil holds it over the corners
+XCM GM X cap_cmim w=24.5u l=24.5u  $ Miller capacitor 0.9 pF: the damper lowers Z at X; 52 deg at VR low, ff_hot
 
 * transimpedance RT || Cc, Z to REF
 XRT Z REF VSS rhigh w=0.5u l=300u  $ RT about 980 kohm: gain error at the low end of VR

@@ -58,9 +58,13 @@ XMCL QFG CLAMP IB VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  $ passes the VBN level
 XMCD QFG CLAMPB QFG VSS sg13_lv_nmos w=0.15u l=0.13u ng=1  $ half-size dummy, cancels injection
 XMCG HG CLAMP HV VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  $ sets XMH's V_SG at wake: XMHT alone takes 0.5 ms
 
-* Miller compensation, G to X
-XRM G GM VSS rsil w=0.5u l=150u  $ nulling resistor 2.1 kohm; rsil holds it over the corners
-XCM GM X cap_cmim w=52u l=52u  $ Miller capacitor 4 pF: 4 kohm + 1 pF case >= 45 deg (ss) at 15 uA quiescent
+* Miller compensation, G to a follower of X
+* C_M returns to a source follower of X, not to X: Z copies every current of X's devices, and
+* C_M's current on X made a zero at (1 + n) / (2 pi R2 C_X), near 9 MHz at n = 0
+XMFB FD X XF VSS sg13_lv_nmos w=120u l=0.5u ng=48  $ X follower, 60 uA: its 1/gm, about 0.6 kohm, is the nulling resistor
+XMFS XF IB VSS VSS sg13_lv_nmos w=390u l=0.5u ng=156  $ 60 uA, 156 units of the IB diode
+XSFB FD PD VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1  $ follower off in sleep
+XCM G XF cap_cmim w=48.3u l=48.3u  $ Miller capacitor 3.5 pF: 53 deg at n = 0, VR low, ff_hot
 
 * sleep switches
 XSG G PDB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1  $ PMOS gates to VDD
@@ -81,7 +85,8 @@ Cw_HM HM VSS 5f
 Cw_HG HG VSS 2f
 Cw_HF HF VSS 2f
 Cw_HV HV VSS 2f
-Cw_GM GM VSS 2f
+Cw_XF XF VSS 5f
+Cw_FD FD VSS 2f
 Cw_SPX SPX VSS 3f
 Cw_SPZ SPZ VSS 3f
 Cw_SNX SNX VSS 3f

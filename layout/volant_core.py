@@ -468,7 +468,7 @@ rows.append(Row([[n("XMNB"), n("XMNT"), n("XMNBS"), n("XMNSS"), n("XMND"), n("XM
 # away from HM, so that HG follows HM and HF does not.
 resistors = Row([[c("XMH"), c("XMHA"), c("XMHB"), c("XMHM")],
                  [c("XMHT"), c("XMCG"), c("XMHF"), c("XMHS")],
-                 [Resistor("c.XRNC", 4), Resistor("c.XRTB", 16), Resistor("c.XRM", 6), Resistor("c.XRPW", 7)],
+                 [Resistor("c.XRNC", 4), Resistor("c.XRTB", 16), Resistor("c.XRPW", 7)],
                  [Resistor("n.XRL2", 11), Resistor("n.XRSA", 2), Resistor("n.XRSV", 2)]],
                 order=["c.HG", "c.HM", "c.QFG", "IB2", "c.HF", "VSS"])
 rows.append(resistors)
@@ -477,17 +477,19 @@ rows.append(resistors)
 sinks = Row([interdigitate("c", "XMN1", "XMN2", 11, "ABBA ABBA") + split("c", "XMB", 13) + [c("XMC1"), c("XMC2")]])
 rows.append(sinks)
 rows.append(Row([interdigitate("c", "XMCN1", "XMCN2", 11, "ABBA") + interdigitate("c", "XM1", "XM2", 1, "ABBAAB BAABBA")
-                 + [c("XMTD"), c("XMNC"), c("XMCL"), c("XMCD"), c("XSNC"), c("XSIB"), c("XSTB"), c("XSF")]]))
+                 + [c("XMTD"), c("XMNC"), c("XMCL"), c("XMCD"), c("XSNC"), c("XSIB"), c("XSTB"), c("XSF")] + split("c", "XMFB", 12)]))
 rows.append(Row([split("c", "XMT", 28)]))
 
 # CCII2 PMOS: the mirror load and bias in the VDD well, then the main pair and its cascodes, whose
-# two halves sit in wells of their own (VDD and VDDO), so each run of like units is a group
+# two halves sit in wells of their own (VDD and VDDO), so each run of like units is a group; last,
+# on the substrate, the sink of the follower that drives C_M, where the row has room
 rows.append(Row([interdigitate("c", "XML1", "XML2", 2, "ABBAAB BAABBA")
-                 + [c("XMPC"), c("XMPC2"), c("XMPC3"), c("XMPW"), c("XSG"), c("XSD1"), c("XSPC"), c("XSPB")]]
+                 + [c("XMPC"), c("XMPC2"), c("XMPC3"), c("XMPW"), c("XSG"), c("XSD1"), c("XSPC"), c("XSPB"), c("XSFB")]]
                 + [interdigitate("c", "XMP1", "XMP2", 2, run) for run in ("A", "BB", "AA", "BB", "A")]
-                + [interdigitate("c", "XMCP1", "XMCP2", 2, run) for run in ("A", "BB", "AA", "BB", "A")]))
+                + [interdigitate("c", "XMCP1", "XMCP2", 2, run) for run in ("A", "BB", "AA", "BB", "A")]
+                + [split("c", "XMFS", 13)]))
 
-# the three 4 pF capacitors in one row, CCII2's holding capacitors in a row over them
+# the three large capacitors (C_bat, C_M, the driver's) in one row, CCII2's holding capacitors over them
 # The holding element's nodes are small (HF has 20 fF, HG 500 fF), so their straps are 1 um wide
 # and kept from the quiet nets: HG's strap goes straight left from XCHG's middle, and HF's, the
 # highest, stands clear of HM's under it.
