@@ -61,8 +61,8 @@ XMCG HG CLAMP HV VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  $ sets XMH's V_SG at wake
 * Miller compensation, G to a follower of X
 * C_M returns to a source follower of X, not to X: Z copies every current of X's devices, and
 * C_M's current on X made a zero at (1 + n) / (2 pi R2 C_X), near 9 MHz at n = 0
-XMFB FD X XF VSS sg13_lv_nmos w=120u l=0.5u ng=48  $ X follower, 60 uA: its 1/gm, about 0.6 kohm, is the nulling resistor
-XMFS XF IB VSS VSS sg13_lv_nmos w=390u l=0.5u ng=156  $ 60 uA, 156 units of the IB diode
+XMFB FD X XF VSS sg13_lv_nmos w=120u l=0.5u ng=48  $ X follower: its 1/gm, 0.55 kohm at every corner, is the nulling resistor
+XMFS XF IB VSS VSS sg13_lv_nmos w=390u l=0.5u ng=156  $ 156 units of the IB diode: 53 (ss_cold) to 94 uA (ff_hot)
 XSFB FD PD VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1  $ follower off in sleep
 XCM G XF cap_cmim w=48.3u l=48.3u  $ Miller capacitor 3.5 pF: 53 deg at n = 0, VR low, ff_hot
 
