@@ -101,3 +101,22 @@ Cc helps PM but costs T(100 kHz). The lever that relaxes all of it is a smaller 
 failure) and a lower r_o of CCII2 (the (1+n) r_o term sets f_c0/f_c15 ~ 1.4 and the n = 15 PM).
 From CCII2 we would need r_o at 10-30 MHz below ~100 ohm, or its follower's PM at n = 15 higher, so
 Cc can come back toward 3.5-4 pF with the damper in place.
+
+## Compensation after CCII2's buffered Miller capacitor
+
+CCII2's Miller capacitor now returns to a follower of X2 instead of X2 (the attempts record of
+CCII2, bandwidth ratio). X2's impedance above 20 MHz changed with it, and CCII1's own loop, which
+sees R2 into X2, lost about 2 deg: `loop` at ff_hot gave pm_ccii1_deg 48.8 and, at VR low, 45.5
+(n = 15). Scratch copies of the loop bench at ff_hot (CCII1's probe, n = 0 and 15, VR top and low):
+
+| R_M, C_M | n = 0 / n = 15, VR top | n = 0 / n = 15, VR low | outer, n = 15 |
+|---|---|---|---|
+| 5 k, 0.75 p (as it was) | 50.1 / 48.8 | 46.2 / 45.5 | 55.4 |
+| 6 k, 0.75 p | 52.9 / 51.6 | 49.0 / 48.3 | 55.3 |
+| 5 k, 0.9 p | 53.6 / 52.3 | 49.8 / 49.1 | 54.8 |
+| 6 k, 0.9 p | 56.8 / 55.4 | 53.0 / 52.3 | 54.7 |
+
+6 kohm (rsil 0.5/434 um) and 0.9 pF (cap_cmim 24.5 um) are kept. The sign-off `loop` then gives
+pm_ccii1_deg 58.6 / 59.0 / 55.4 and pm_vr_low_deg 55.7 / 56.3 / 52.3 (tt / ss_cold / ff_hot), and
+the slower CCII1 also trims the bandwidth at n = 1 to 3, where the ratio's top now sits: bw_ratio
+1.611 to 1.522 at tt. Cc stays 5 pF.

@@ -54,3 +54,62 @@ at ss_cold and -73 mV at ff_hot there.
 
 The weaker sink of h4 left the gate's recovery at 190 us in the macro, so the quiescent was still
 1.6 uA high (tt) and 2.0 uA (ss_cold) 60 us after the tone; h5 recovers in about 30 us.
+
+## Bandwidth ratio (CCII2's compensation)
+
+The row asks for the highest over the lowest bandwidth of the 16 codes, VR at the top, at most
+1.8. Before these attempts it stood at 2.501 (tt), 2.627 (ss_cold) and 2.28 (ff_hot), with n = 0
+near 32 MHz and n = 15 near 13 MHz at tt. Two attempts on it are recorded already, in CCII1's
+attempts (the damper and its Cc) and in the feedback network's block document (R2 and Cc).
+
+"scratch" marks a copy of the sign-off deck with only codes 0, 1, 2, 3 and 15 (or the loop
+bench's probes named), edited by hand and not kept; the other figures are from
+`signoff sim signoff/volant.toml BENCH --corner C --samples 0`.
+
+First the cause, from a copy of the gain deck at tt with 0 V sources in the drains of X's four
+devices, in C_M's lead and between X2 and the network. The X-to-Z copy holds within 1 to 2 %
+to 30 MHz. The output exceeds the network's current by the current of C_M alone (the drains
+and the rest carry about 1 %): at n = 0 and 10 MHz C_M carries 0.88 of the input against 0.85 in
+the network. G swings -0.35 times X at n = 0 and -5.3 times at n = 15, so C_M acts on X as about
+5.5 pF at n = 0 and 25 pF at n = 15. Only the part in X's swing scales as 1 / (1 + n), the zero
+at (1 + n) / (2 pi R2 C_X) of the note on R2's zero.
+
+| # | change | bw_ratio tt / ss_cold / ff_hot | n = 15 bandwidth tt / ss / ff (MHz) | kept |
+|---|---|---|---|---|
+| r1 | scratch: Cc's plate to REF through a 0 V source, its current copied into X2 by an ideal controlled source, gain +1 / +1.4 / -1 / -1.4 | 4.19 / 11.9 / 9.07 / 9.34 (tt) | 12.4 / 12.3 / 13.8 / 14.1 | no: the injected current does not just leave Z, it moves X2 through the follower's output impedance and reshapes the outer loop; n = 0 went to 52 to 146 MHz either way |
+| r2 | scratch: C_M driven from an ideal buffer of X (VCVS), R_M 2.1 k kept / with 1 k more / R_M removed and 1 k / 0.3 k | 1.39 / 1.36 / 1.42 / 1.50 (tt) | 10.4 / 9.8 / 11.2 / 12.1 | step: the ratio follows C_M's current; the n = 15 bandwidth falls since C_M's current no longer lifts it |
+| r3 | NMOS follower of X at 20 uA drives C_M (4 pF), R_M removed, Cc 4 pF | 1.630 / 1.680 / 1.550 | 14.1 / 12.4 / 17.0 | no: pm_ccii2_deg 30.8 / 32.5 / 31.3, pm_vr_low_deg 20.8 / 21.1 / 22.0 (CCII2 at n = 0) |
+| r4 | scratch sweeps of the follower's current, C_M and Cc (table below) | 1.39 to 1.66 | | step |
+| r5 | follower at 60 uA nominal, C_M 3.5 pF, Cc 5 pF (unchanged) | 1.611 (tt) | 13.37 | no: pm_vr_low_deg 48.5 (tt), 45.5 (ff_hot), CCII1's own loop at VR low |
+| r6 | r5 with CCII1's R_M 6 kohm and C_M 0.9 pF | 1.522 / 1.570 / 1.509 | 13.37 / 11.94 / 15.60 | yes |
+
+r4, scratch (gain codes 0 to 3 and 15; loop probes of CCII2 at n = 0 and of the outer loop at
+n = 15). Follower current nominal; PM of CCII2 at n = 0, VR top and VR low; outer PM at n = 15.
+
+| variant | corner | ratio | n = 15 MHz | PM CCII2 n = 0 / VR low | PM outer n = 15 |
+|---|---|---|---|---|---|
+| 40 uA, C_M 4 p, Cc 4 p | tt | 1.63 | 14.9 | 68.0 / 54.7 | 47.3 |
+| 40 uA, C_M 4 p, Cc 4.5 p | tt | 1.63 | 13.4 | 68.0 / 54.8 | 50.5 |
+| 40 uA, C_M 3 p, Cc 4 p | tt | 1.50 | 17.0 | 57.9 / 46.7 | 49.2 |
+| 40 uA, C_M 2 p, Cc 4 p | tt | 1.39 | 19.6 | 44.1 / 34.8 | 51.9 |
+| 40 uA, C_M 3 p, 0.5 pF straight from G to X as well | tt | 1.66 | 16.5 | 45.0 / 34.5 | 45.9 |
+| 60 uA, C_M 3 p, Cc 4 p | tt / ss / ff | 1.50 / 1.59 / 1.43 | 17.3 / 15.3 / 20.2 | 60.3 / 51.9, 71.2 / 62.4, 54.3 / 46.7 | 48.2 / 45.0 / 49.1 |
+| 60 uA, C_M 3.5 p, Cc 4.5 p | ss / ff | 1.66 / 1.51 | 12.9 / 17.4 | 78.8 / 70.2, 60.6 / 53.0 | 47.1 / 52.2 |
+| 80 uA, C_M 3 p, Cc 4.5 p | ss / ff | 1.61 / 1.46 | 14.0 / 18.7 | 67.4 / 59.9, 51.1 / 44.4 | 48.0 / 53.2 |
+| 60 uA, C_M 3.5 p, Cc 5 p (r5) | ss / ff | 1.65 / 1.57 | 11.9 / 15.8 | 78.8 / 70.2, 60.7 / 53.0 | 49.9 / 55.5 |
+| 40 uA, C_M 3.5 p, Cc 5 p | ss / ff | 1.62 / 1.58 | 11.5 / 15.3 | 73.9 / 58.6, 58.4 / 48.1 | 50.9 / 56.1 |
+
+The follower's 1/gm must stay well under 1/gm1 of CCII2's pair, or the follower's loop flattens at
+gm1/gm_F above the G pole and crosses where the higher poles have taken its phase; past 60 uA the
+margin fell again, which we take (not shown) to be the larger sink's drain capacitance on XF. A smaller C_M helps the ratio
+and the n = 15 bandwidth but costs CCII2's margin at n = 0 with VR low. A capacitor straight from
+G to X, without a resistor, brings back a right-half-plane zero.
+
+r6 in the other benches (schematic, --samples 0), tt / ss_cold / ff_hot: gain_error_db 0.160 /
+0.109 / 0.208; ac bw_mhz 13.39 / 11.95 / 15.63, qfg_op_error_mv 1.29 / 0.62 / 3.26; loop outer
+53.0 / 49.3 / 54.7, ccii1 58.6 / 59.0 / 55.4, ccii2 69.3 / 80.6 / 62.3, reference 70.6 / 77.1 /
+67.7, vr_low 55.7 / 56.3 / 52.3, ccii2_clamp 84.1 / 86.8 / 80.6 deg; thd thd_db -42.47 / -41.74 /
+-43.07, iq_out_ua 22.9 / 17.8 / 28.0; supply active_mw 0.788 (tt), sleep_ua 1.21 (ff_hot). The
+drawn core (`make layout`, `signoff run signoff/volant_core.toml`) ends SIGNOFF PASS at 87,599 um2.
+Not run: the gain bench's 20 mismatch samples, `hold`, `cycle`, `startup`, `second_state`,
+`noise`, and `system` outside tt.

@@ -9,7 +9,8 @@ Operational Amplifier with Tunable Gain and Bandwidth" (Section III-B), mirror-i
   the swing of G onto QFG, so a falling G turns the PMOS on and the NMOS off at once (class AB);
   at DC, QFG sits on VBN, the IB diode, so the quiescent current is a copy of IB;
 - Z repeats the X devices, so I_Z = I_P - I_N = I_X;
-- R_M + C_M from G to X compensate the loop (Miller with a nulling resistor);
+- in CCII1, R_M + C_M from G to X compensate the loop (Miller with a nulling resistor); in CCII2,
+  C_M goes from G to a source follower of X, whose 1/gm is the nulling resistor (below);
 - a clamp (NMOS + half-size dummy) ties QFG to VBN while CLAMP = 1;
 - sleep: PDB pulls G, the load gates and VBPC to VDD; PD pulls IB and VBNC to VSS; a foot switch
   opens the tail and the bias legs, so the pull-up on G does not leak through the tail.
@@ -32,7 +33,7 @@ R_D / (2 pi L) ~ 46 MHz in the outer loop, which Cc 5 pF (crossover down to 9-10
 | main PMOS | 20/1 | 80/0.5 | 460 uA peak in CCII2 at V_SG 0.68 V (ss) |
 | NMOS sinks | 25/0.5 | 110/0.5, 44 units | twice the area (X-Z matching), low density (swing); IB diode 26 of the same units |
 | C_bat | 1 pF | 4 pF | coupling 0.85 onto the wider sinks |
-| R_M, C_M | 5 kohm, 0.75 pF | 2.1 kohm, 4 pF | zero near the X pole; PM >= 45 deg with 4 kohm + 1 pF at the lower quiescent |
+| R_M, C_M | 6 kohm, 0.9 pF | follower of X (1/gm 0.55 kohm), 3.5 pF | zero near the X pole; CCII2's C_M draws no current from X |
 | EA mirror load | | 60/0.5 | G reaches VDD - 0.1 V: the sink peak at ff_hot |
 | EA tail bias | IB diode | own diode from an 11 uA PMOS copy | the IB diode now has sink units |
 | VBNC | 0.56 V | 0.70 (ss_cold), 0.64 (tt), 0.58 V (ff_hot) | CCII2: NMOS diode at the cascode's peak density + 5 uA x 50 kohm: the Z cascode stays saturated at IOUT = VDD/2 - 0.15 V |
@@ -208,6 +209,49 @@ ideal 0.66 V source, and IB as an ideal 10 uA source (in the wake bench ramping 
 | gain error | 0.31 dB (A) | 0.18 | - | gain |
 | pm outer / ccii1 | 57.6 / 54.0 deg | 60.3 / 58.4 | see attempts | loop |
 | n = 0 peak | +2.3 dB at 22 MHz | +0.9 dB | - | scratch |
+
+## CCII2's Miller capacitor on a follower of X
+
+Z copies every current of X's devices, including the current that charges capacitance on X. With
+C_M from G to X (through R_M), that current was as large as the network's own at n = 0 and 10 MHz,
+since X swings R2 times the input current at every gain. It put a zero at about
+(1 + n) / (2 pi R2 C_X), with C_X near 5.5 pF, into the output, near 9 MHz at n = 0 and sixteen
+times higher at n = 15, so n = 0 reached 32.5 MHz against 13 MHz at n = 15 (tt). Splitting a copy of
+the gain deck with 0 V sources in the drains of X's devices and in C_M's lead showed that C_M
+carries all but about 1 % of the difference between the output and the network's current.
+
+C_M now returns to XF, the source of an NMOS follower of X (XMFB, 120/0.5 um) with a sink of 156 IB
+units and a PMOS header that PD opens. X then carries only its drains and the follower's gate. The
+follower's 1/gm (0.55 kohm at every corner, 53 to 94 uA) stands in series with C_M in place of
+R_M, and gives the zero that R_M gave. It must stay low: with 20 uA (1/gm near 1.8 kohm) the
+follower's loop flattened at gm1/gm_F above the G pole and crossed near 140 MHz with 31 deg at
+n = 0, 21 deg at VR low. At 60 uA nominal and C_M 3.5 pF it keeps 53 deg at n = 0, VR low and
+ff_hot, where the load is lightest. A smaller C_M raises the follower's loop gain at n = 15, so
+CCII2's r_o above 5 MHz falls and the n = 15 bandwidth rises, which is why C_M went from 4 to
+3.5 pF. CCII1's own loop lost about 2 deg at VR low with the new output impedance of X2, and its
+R_M and C_M went from 5 kohm and 0.75 pF to 6 kohm and 0.9 pF.
+
+The follower sits at 0.25 V (ss_cold) to 0.47 V (ff_hot), so its sink keeps 0.25 V of V_DS at
+the cold corner. The attempts are in the attempts record of CCII2. "Before" is the circuit as it stood before this change, from the
+sign-off run in the project's results table (the ratio at tt rerun here gave the same 2.501).
+
+| `signoff sim signoff/volant.toml BENCH --corner C --samples 0`, schematic | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| gain: bw_ratio, before / after | 2.501 / 1.522 | 2.627 / 1.570 | 2.28 / 1.509 |
+| gain: n = 0 / n = 15 bandwidth after | 17.1 / 13.4 MHz | 15.9 / 11.9 | 20.8 / 15.6 |
+| gain: gain_error_db after | 0.160 | 0.109 | 0.208 |
+| ac: bw_mhz after | 13.39 | 11.95 | 15.63 |
+| ac: qfg_op_error_mv after | 1.29 | 0.62 | 3.26 |
+| loop: pm outer / ccii1 / ccii2 / reference after | 53.0 / 58.6 / 69.3 / 70.6 | 49.3 / 59.0 / 80.6 / 77.1 | 54.7 / 55.4 / 62.3 / 67.7 |
+| loop: pm_vr_low_deg / pm_ccii2_clamp_deg after | 55.7 / 84.1 | 56.3 / 86.8 | 52.3 / 80.6 |
+| thd: thd_db, before / after | -43.8 / -42.47 | -42.58 / -41.74 | -43.54 / -43.07 |
+| thd: thd_dc_db after / iq_out_ua after | -44.20 / 22.9 | -42.69 / 17.8 | -46.75 / 28.0 |
+| supply: active_mw, before / after | 0.701 / 0.788 | | 1.045 (after; the row is at tt) |
+| supply: sleep_ua after | 0.40 | | 1.21 (1.245 before) |
+
+THD lost 0.5 to 1.3 dB, which we have not traced; it stays met with 1.7 dB to spare at ss_cold.
+The extra 87 uW is the follower's current. Not run on this circuit: the gain bench's mismatch
+samples, `hold`, `cycle`, `startup`, `second_state`, `noise`, and `system` outside tt.
 
 ## Unmet, and why
 
