@@ -111,5 +111,7 @@ r6 in the other benches (schematic, --samples 0), tt / ss_cold / ff_hot: gain_er
 67.7, vr_low 55.7 / 56.3 / 52.3, ccii2_clamp 84.1 / 86.8 / 80.6 deg; thd thd_db -42.47 / -41.74 /
 -43.07, iq_out_ua 22.9 / 17.8 / 28.0; supply active_mw 0.788 (tt), sleep_ua 1.21 (ff_hot). The
 drawn core (`make layout`, `signoff run signoff/volant_core.toml`) ends SIGNOFF PASS at 87,599 um2.
-Not run: the gain bench's 20 mismatch samples, `hold`, `cycle`, `startup`, `second_state`,
-`noise`, and `system` outside tt.
+`system` at tt: settle_us 0.996, ready_us 2.47, tone_error_db 0.143, qfg_ready_error_mv 1.33.
+`hold` at ss_cold: thd_db -41.76, quiescent change 0.79 uA, CCII2's gate held 2.29 mV. Not run:
+the gain bench's 20 mismatch samples, `hold` at tt and ff_hot, `cycle`, `startup`,
+`second_state`, `noise`, and `system` at ss_cold and ff_hot.

@@ -250,8 +250,10 @@ sign-off run in the project's results table (the ratio at tt rerun here gave the
 | supply: sleep_ua after | 0.40 | | 1.21 (1.245 before) |
 
 THD lost 0.5 to 1.3 dB, which we have not traced; it stays met with 1.7 dB to spare at ss_cold.
-The extra 87 uW is the follower's current. Not run on this circuit: the gain bench's mismatch
-samples, `hold`, `cycle`, `startup`, `second_state`, `noise`, and `system` outside tt.
+The extra 87 uW is the follower's current. `system` at tt gives settle_us 0.996 and tone_error_db 0.143,
+and `hold` at ss_cold thd_db -41.76 with CCII2's gate held 2.29 mV off its bias. Not run on this
+circuit: the gain bench's mismatch samples, `hold` at tt and ff_hot, `cycle`, `startup`,
+`second_state`, `noise`, and `system` at ss_cold and ff_hot.
 
 ## Unmet, and why
 
