@@ -38,3 +38,4 @@ macro figures come from the sign-off benches.
 | [core-holding-element-wiring](core-holding-element-wiring.md) | drawn core, CCII2 (open) |
 | [cycle-cold-start](cycle-cold-start.md) | cycle bench |
 | [extracted-core-run-time](extracted-core-run-time.md) | drawn core, sign-off runs |
+| [ccii2-miller-copy](ccii2-miller-copy.md) | CCII2, outer loop |
