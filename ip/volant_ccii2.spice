@@ -53,10 +53,20 @@ XMHF VDD HF HV VSS sg13_lv_nmos w=2.5u l=1u ng=1  $ follower: V_GS tracks VBN, w
 XMHS HV IB VSS VSS sg13_lv_nmos w=4u l=5u ng=1  $ 60 nA: sets XMH's V_SG, so its conductance
 XMHT HV IB HG VSS sg13_lv_nmos w=0.15u l=10u ng=1  $ HG's DC from HV, about 1 Gohm
 
-* QFG clamp with half-size dummy
-XMCL QFG CLAMP IB VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  $ passes the VBN level
-XMCD QFG CLAMPB QFG VSS sg13_lv_nmos w=0.15u l=0.13u ng=1  $ half-size dummy, cancels injection
+* QFG clamp with half-size dummy, onto a buffered copy of VBN
+* Charging C_bat straight from IB drew IB's 10 uA at ss_cold and took the local bias down with it.
+XMCL QFG CLAMP VCL VSS sg13_lv_nmos w=1u l=0.13u ng=1  $ 1 um: QFG follows VCL within the interval; its release moves QFG by about 0.1 mV
+XMCD QFG CLAMPB QFG VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  $ half-size dummy, cancels injection
 XMCG HG CLAMP HV VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  $ sets XMH's V_SG at wake: XMHT alone takes 0.5 ms
+
+* clamp buffer: PMOS pair in unity gain from IB to VCL
+* The mirror runs at VBN's density, so its diode and the output both sit at VBN and the pair's
+* drains match; with a small mirror the buffer stood 3 to 9 mV off.
+XMBT BT VBP VDD VDD sg13_lv_pmos w=2u l=3u ng=1  $ 10 uA tail, less at ss_cold, where it runs in triode
+XMBA BD IB BT VDD sg13_lv_pmos w=16u l=2u ng=4  $ long: 0.4 mV of mismatch offset
+XMBB VCL VCL BT VDD sg13_lv_pmos w=16u l=2u ng=4
+XMBL1 BD BD VSS VSS sg13_lv_nmos w=32.5u l=0.5u ng=13  $ XMB's units at XMB's density
+XMBL2 VCL BD VSS VSS sg13_lv_nmos w=32.5u l=0.5u ng=13
 
 * Miller compensation, G to X
 XRM G GM VSS rsil w=0.5u l=150u  $ nulling resistor 2.1 kohm; rsil holds it over the corners
@@ -91,5 +101,8 @@ Cw_VBP VBP VSS 5f
 Cw_PW PW VSS 2f
 Cw_VBNC VBNC VSS 5f
 Cw_TB TB VSS 5f
+Cw_VCL VCL VSS 5f
+Cw_BD BD VSS 3f
+Cw_BT BT VSS 2f
 Cw_FOOT FOOT VSS 5f
 .ends volant_ccii2

@@ -474,7 +474,7 @@ resistors = Row([[c("XMH"), c("XMHA"), c("XMHB"), c("XMHM")],
 rows.append(resistors)
 
 # CCII2 sinks and their bias, NMOS
-sinks = Row([interdigitate("c", "XMN1", "XMN2", 11, "ABBA ABBA") + split("c", "XMB", 13) + [c("XMC1"), c("XMC2")]])
+sinks = Row([interdigitate("c", "XMN1", "XMN2", 11, "ABBA ABBA") + split("c", "XMB", 13) + [c("XMC1"), c("XMC2"), c("XMBL1"), c("XMBL2")]])
 rows.append(sinks)
 rows.append(Row([interdigitate("c", "XMCN1", "XMCN2", 11, "ABBA") + interdigitate("c", "XM1", "XM2", 1, "ABBAAB BAABBA")
                  + [c("XMTD"), c("XMNC"), c("XMCL"), c("XMCD"), c("XSNC"), c("XSIB"), c("XSTB"), c("XSF")]]))
@@ -483,7 +483,8 @@ rows.append(Row([split("c", "XMT", 28)]))
 # CCII2 PMOS: the mirror load and bias in the VDD well, then the main pair and its cascodes, whose
 # two halves sit in wells of their own (VDD and VDDO), so each run of like units is a group
 rows.append(Row([interdigitate("c", "XML1", "XML2", 2, "ABBAAB BAABBA")
-                 + [c("XMPC"), c("XMPC2"), c("XMPC3"), c("XMPW"), c("XSG"), c("XSD1"), c("XSPC"), c("XSPB")]]
+                 + [c("XMPC"), c("XMPC2"), c("XMPC3"), c("XMBT"), c("XMBA"), c("XMBB"), c("XMPW"),
+                    c("XSG"), c("XSD1"), c("XSPC"), c("XSPB")]]
                 + [interdigitate("c", "XMP1", "XMP2", 2, run) for run in ("A", "BB", "AA", "BB", "A")]
                 + [interdigitate("c", "XMCP1", "XMCP2", 2, run) for run in ("A", "BB", "AA", "BB", "A")]))
 
