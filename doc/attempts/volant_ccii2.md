@@ -54,3 +54,35 @@ at ss_cold and -73 mV at ff_hot there.
 
 The weaker sink of h4 left the gate's recovery at 190 us in the macro, so the quiescent was still
 1.6 uA high (tt) and 2.0 uA (ss_cold) 60 us after the tone; h5 recovers in about 30 us.
+
+## Clamping QFG at a cold wake-up
+
+Scratch copies of the `system` run folder at ss_cold, run to 8 us with the clamp's current and
+CCII2's bias nodes saved. CLAMP falls at 1.53 us (PD at 0.5 us).
+
+| # | clamp | gate - IB at release | gate - IB at 8 us | output at 1.6 / 8 us | kept |
+|---|---|---|---|---|---|
+| 0 | 0.3/0.13 um NMOS onto IB (the circuit before) | +85 mV | +11 mV | -163.0 / -162.0 uA | no: IB collapses at 1.0 us |
+| k1 | onto a buffer (PMOS pair 8/0.5, mirror 4/1, 20 uA tail), switch 0.3 um | +4.4 mV | +0.7 mV | -160.10 / -160.43 | no |
+| k2 | k1 with a 1 um switch and 0.5 um dummy | +3.0 mV | +0.3 mV | -160.09 / -160.43 | step |
+| k3 | k2 with the pair 8/1 and the mirror 4/2 | buffer +2.7 mV | +0.3 mV | -160.09 / -160.43 | no: offset |
+| k4 | k3 with the pair 16/2 | buffer +2.5 mV | +0.3 mV | -160.09 / -160.43 | no: offset |
+| k5 | k4 with the mirror at VBN's density (13 units of 2.5/0.5 each), 10 uA tail | buffer -0.8 mV (`.op` scratch) | | | yes |
+
+The offset of k3 in `.op` scratch runs of the `thd` netlist was 3.9 mV at tt and 9.3 mV at
+ff_hot, where VBN is lowest and the small mirror's diode furthest above it.
+
+## CCII2's ratios at equal V_DS
+
+Scratch `.op` of the `thd` bench's netlist (read 0.8 to 1 us into the run, no tone); the tail
+current and the output branch's quiescent (VDDO) at ss_cold / tt / ff_hot.
+
+| # | change | tail uA | VDDO uA | kept |
+|---|---|---|---|---|
+| 0 | the circuit before | 137 / 221 / 319 | 17.8 / 22.9 / 28.0 | - |
+| r1 | replica of one input device (2.5/0.5, gate on Y) over the tail diode, 10 units, source on FOOT; bleed resistor removed | 190 / 240 / 328 | 17.7 / 22.8 / 28.0 | no: the replica's drain is TB, which at ff_hot sits 0.16 V under the tail's V_DS, so the replica runs in triode |
+| r2 | r1 with XMC1 cascoded at VBN (gate from a unit over a diode at VBN's density), XMC1 on VSS, PMOS copies 4 times wider; buffer of k3 | ss_cold `.op` failed / 278 / 339 | - / 26.2 / 33.7 | no: the buffer's offset raised the sinks |
+| r3 | r2 with the buffer of k5 | 259 / 278 / 340 | 19.6 / 23.9 / 28.3 | no: ff_hot tail unchanged; XMC1's drain still 27 to 60 mV off VBN |
+| r4 | r3 with the tail diode's gate from an NMOS follower on the replica's drain | transient never starts / 261 / 295 | - / 23.7 / 28.0 | no: at ss_cold the tail stayed off and G near VDD (scratch wake-up run) |
+
+None of these was kept; the reasons are in the note on CCII2's bias diodes and their copies' V_DS.

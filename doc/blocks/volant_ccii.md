@@ -138,6 +138,32 @@ With both repairs, `hold` gives THD -43.6 dB (tt) and -42.7 dB (ss_cold), an out
 quiescent 0.6 uA and 0.8 uA above its level before the tone 100 us after it, and CCII2's gate
 held +1.0 mV and +2.4 mV off its bias over the tone; ff_hot is in the table of the final state.
 
+### CCII2's clamp onto a buffered VBN
+
+CCII2's clamp used to tie QFG straight to IB. At a cold wake-up the error amplifier starts late,
+G falls by 0.4 V in 50 ns, and following it through C_bat drew all of IB's 10 uA: IB fell to
+about 0 V and took CCII2's local bias with it, and the gate was released 85 to 94 mV off (the
+note "CCII2's quasi-floating gate off its bias after a cold wake-up"). The clamp now ties QFG to
+VCL, the output of a unity-gain buffer on IB: a PMOS pair (16/2 um) from a 10 uA copy of VBP, with
+an NMOS mirror of 13 units of the IB diode's own 2.5/0.5 um at its density, so the mirror's
+diode sits at VBN and the buffer has no offset from unequal drains. The switch is 1 um (dummy
+0.5 um). IB now carries only gate current. The buffer stays on, since its output is a node of its
+own that the open switch leaves alone.
+
+| `signoff sim signoff/volant.toml BENCH --corner C` | before | after |
+|---|---|---|
+| `system` ss_cold: settle_us | no value (output 1.21 uA off at 6 us) | 0.79 |
+| `system` ss_cold: qfg_ready_error_mv | 39.2 | 1.16 |
+| `system` ss_cold: tone_error_db | 0.109 (log only) | 0.104 |
+| `startup` ss_cold: settle_us / qfg_ready_error_mv | no value / 43.7 | 0.79 / 1.79 |
+| `system` tt: settle_us / qfg_ready_error_mv / tone_error_db | 0.95 / 1.3 / 0.127 | 0.66 / 1.30 / 0.127 |
+| `thd` ss_cold: thd_db / iq_out_ua | -42.58 / 17.83 | -42.57 / 17.38 |
+
+The CCII2 ratios (tail 137 / 221 / 319 uA and output-branch quiescent 17.8 / 22.9 / 28.0 uA at
+ss_cold / tt / ff_hot, scratch `.op`) are unchanged: the tries are in the CCII2 attempts record,
+and why a diode cannot sit at its copy's V_DS here is in the note "CCII2's bias diodes cannot sit
+at their copies' V_DS".
+
 ### State handed back, and what is not repaired
 
 With both repairs (`signoff sim signoff/volant.toml BENCH --corner C`, schematic):

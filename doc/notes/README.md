@@ -23,7 +23,7 @@ macro figures come from the sign-off benches.
 | [rppd-convergence](rppd-convergence.md) | all (resistor model) |
 | [gated-clock-edge](gated-clock-edge.md) | power-down block, sequencer clock |
 | [wake-timestep](wake-timestep.md) | whole-circuit benches |
-| [ccii2-qfg-cold-wake](ccii2-qfg-cold-wake.md) | CCII2 (open) |
+| [ccii2-qfg-cold-wake](ccii2-qfg-cold-wake.md) | CCII2 |
 | [gain-operating-points](gain-operating-points.md) | gain bench, outer loop |
 | [thd-harmonics](thd-harmonics.md) | THD measurement |
 | [wake-reference](wake-reference.md) | whole-circuit benches |
@@ -37,3 +37,4 @@ macro figures come from the sign-off benches.
 | [core-extracted-n0-peaking](core-extracted-n0-peaking.md) | drawn core (open) |
 | [core-holding-element-wiring](core-holding-element-wiring.md) | drawn core, CCII2 (open) |
 | [cycle-cold-start](cycle-cold-start.md) | cycle bench |
+| [ccii2-ratio-headroom](ccii2-ratio-headroom.md) | CCII2 (open) |
