@@ -157,7 +157,11 @@ own that the open switch leaves alone.
 | `system` ss_cold: tone_error_db | 0.109 (log only) | 0.104 |
 | `startup` ss_cold: settle_us / qfg_ready_error_mv | no value / 43.7 | 0.79 / 1.79 |
 | `system` tt: settle_us / qfg_ready_error_mv / tone_error_db | 0.95 / 1.3 / 0.127 | 0.66 / 1.30 / 0.127 |
+| `system` ff_hot: settle_us / qfg_ready_error_mv / tone_error_db | 0.74 / 3.5 / 0.146 | 0.60 / 3.47 / 0.147 |
 | `thd` ss_cold: thd_db / iq_out_ua | -42.58 / 17.83 | -42.57 / 17.38 |
+| `thd` ff_hot: thd_db / iq_out_ua | | -43.63 / 28.12 |
+
+Not run after the change: `loop`, `ac`, `hold` and `cycle` at any corner, and `thd` at tt.
 
 The CCII2 ratios (tail 137 / 221 / 319 uA and output-branch quiescent 17.8 / 22.9 / 28.0 uA at
 ss_cold / tt / ff_hot, scratch `.op`) are unchanged: the tries are in the CCII2 attempts record,
