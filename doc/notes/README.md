@@ -23,7 +23,7 @@ macro figures come from the sign-off benches.
 | [rppd-convergence](rppd-convergence.md) | all (resistor model) |
 | [gated-clock-edge](gated-clock-edge.md) | power-down block, sequencer clock |
 | [wake-timestep](wake-timestep.md) | whole-circuit benches |
-| [ccii2-qfg-cold-wake](ccii2-qfg-cold-wake.md) | CCII2 (open) |
+| [ccii2-qfg-cold-wake](ccii2-qfg-cold-wake.md) | CCII2 |
 | [gain-operating-points](gain-operating-points.md) | gain bench, outer loop |
 | [thd-harmonics](thd-harmonics.md) | THD measurement |
 | [wake-reference](wake-reference.md) | whole-circuit benches |
@@ -39,3 +39,4 @@ macro figures come from the sign-off benches.
 | [cycle-cold-start](cycle-cold-start.md) | cycle bench |
 | [extracted-core-run-time](extracted-core-run-time.md) | drawn core, sign-off runs |
 | [ccii2-miller-copy](ccii2-miller-copy.md) | CCII2, outer loop |
+| [ccii2-ratio-headroom](ccii2-ratio-headroom.md) | CCII2 (open) |
