@@ -44,9 +44,11 @@ XMH QFG HG IB HM sg13_lv_pmos w=10u l=1u ng=1  $ 3e-7 S: more makes its peak cur
 XMHA QFG HG HM HM sg13_lv_pmos w=0.5u l=1u ng=1  $ two weak halves set HM's DC at the mean
 XMHB IB HG HM HM sg13_lv_pmos w=0.5u l=1u ng=1
 XCH1 QFG HM cap_cmim w=11.55u l=11.55u  $ 200 fF
-XCH2 HM IB cap_cmim w=11.4u l=11.4u
-* XCH2 is smaller by HM's wire load, so HM sits at the mean at the signal too
-XCHG HM HG cap_cmim w=18.26u l=18.26u  $ 500 fF: HG follows HM above about 1 kHz
+XCH2 HM IB cap_cmim w=8.4u l=8.4u
+* XCH2 is smaller by HM's load in the drawn core (about 90 fF to VSS, IB and its neighbours),
+* so HM sits at the mean at the signal too; at 11.4 um HM followed 0.415 of QFG and THD fell
+* by 2 to 3 dB on the extraction
+XCHG HM HG cap_cmim w=25.8u l=25.8u  $ 1 pF: HG follows HM above about 1 kHz, past its 37 fF of wiring
 XMHM HM HG HF HM sg13_lv_pmos w=0.15u l=10u ng=1  $ HF: HM without the signal
 XCHF HF IB cap_cmim w=3.65u l=3.65u  $ 20 fF
 XMHF VDD HF HV VSS sg13_lv_nmos w=2.5u l=1u ng=1  $ follower: V_GS tracks VBN, weak inversion
@@ -91,8 +93,8 @@ Cw_G G VSS 10f
 Cw_D1 D1 VSS 5f
 Cw_TAIL TAIL VSS 5f
 Cw_QFG QFG VSS 5f
-Cw_HM HM VSS 5f
-Cw_HG HG VSS 2f
+Cw_HM HM VSS 90f
+Cw_HG HG VSS 37f
 Cw_HF HF VSS 2f
 Cw_HV HV VSS 2f
 Cw_XF XF VSS 5f
