@@ -23,11 +23,17 @@ XMP22 IB2 VBPC p21 VDD sg13_lv_pmos w=20u l=0.5u ng=4
 XMP31 p31 VBP VDD VDD sg13_lv_pmos w=20u l=1u ng=4
 XMP32 IB3 VBPC p31 VDD sg13_lv_pmos w=20u l=0.5u ng=4
 
+* low-overdrive NMOS line GL for the REF buffer's sinks
+* G's copies keep 0.14 V of V_dsat at ss_cold and 0.21 V at ff_hot; GL's keep 0.10 and 0.15 V
+XMP41 p41 VBP VDD VDD sg13_lv_pmos w=10u l=1u ng=2  $ 5 uA, half a reference copy
+XMP42 GL VBPC p41 VDD sg13_lv_pmos w=10u l=0.5u ng=2
+XMNL GL GL VSS VSS sg13_lv_nmos w=10u l=2u ng=2  $ 0.25 uA/um, weak inversion
+
 * NMOS copies for the REF buffer
 XMNT nt G VSS VSS sg13_lv_nmos w=1u l=1u ng=1  $ 4 uA error amplifier tail
-XMNS VG1 G VSS VSS sg13_lv_nmos w=0.75u l=1u ng=1  $ 3 uA follower sink
-XMNB GN G VSS VSS sg13_lv_nmos w=6.25u l=1u ng=1  $ ~30 uA through XM1, sets its Vsg and gm
-XMNQ VBPQ G VSS VSS sg13_lv_nmos w=0.625u l=1u ng=1  $ 2.5 uA into the source bias diode
+XMNS VG1 GL VSS VSS sg13_lv_nmos w=6u l=2u ng=1  $ 3 uA follower sink, VG1 is 0.12 V at ss_cold
+XMNB GN GL VSS VSS sg13_lv_nmos w=50u l=2u ng=10  $ 25 uA through XM1; L = 2 for a low conductance on GN
+XMNQ VBPQ G VSS VSS sg13_lv_nmos w=2.6u l=1u ng=1  $ 12.5 uA into the source bias diode
 
 * REF divider, 11 of 20 equal units to VSS (0.55 VDD)
 XMDS dtop PD VDD VDD sg13_lv_pmos w=10u l=0.3u ng=2  $ sleep switch, ~1 kohm against 300 kohm (4 uA)
@@ -70,17 +76,17 @@ XCG VG1 VSS cap_cmim w=18u l=18u  $ ~0.5 pF holds the gate of XM1 still at the i
 
 * output stage: XM1 senses REF (common gate), its drain drives the sink XM2
 * REFS is REF's sense side, joined to REF by the level above; a loop probe goes between
-XM1 GN VG1 REFS REFS sg13_lv_pmos w=40u l=0.3u ng=8  $ weak inversion, well on REF: L = 0.3 has the lowest Vsg at ss_cold
-XM2 REF GN VSS VSS sg13_lv_nmos w=40u l=0.2u ng=8  $ sinks 450 uA with GN at 0.55 V at ss_cold (L = 0.13 has a higher Vth)
+XM1 GN VG1 REFS REFS sg13_lv_pmos w=50u l=0.3u ng=10  $ weak inversion, well on REF: L = 0.3 has the lowest Vsg at ss_cold
+XM2 REF GN VSS VSS sg13_lv_nmos w=100u l=0.2u ng=20  $ sinks 460 uA with GN at 0.50 V at ss_cold (L = 0.13 has a higher Vth)
 
 * quasi-floating PMOS source
-XMP REF GP VDD VDD sg13_lv_pmos w=14u l=0.13u ng=7  $ 28 x XMPQ: ~90 uA quiescent (XM1 + XM2), 300 uA peaks
-XMPQ VBPQ VBPQ VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1  $ bias diode at 2.5 uA
-XCB GN GP cap_cmim w=20u l=20u
-* C_bat ~0.6 pF, >10 x the gate of XMP
+XMP REF GP VDD VDD sg13_lv_pmos w=14u l=0.13u ng=7  $ 7 x XMPQ: ~90 uA quiescent (XM1 + XM2), 300 uA peaks
+XMPQ VBPQ VBPQ VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1  $ one finger of XMP, 0.26 um2 for 6 % per sigma
+XCB GN GP cap_cmim w=24.5u l=24.5u
+* C_bat ~0.9 pF, >10 x the gate of XMP; scaled with XMH so their corner stays put
 * holding element: one PMOS from GP to VBPQ, its gate and well at the mean of its
 * ends, so its current is odd in GP - VBPQ and GP does not creep under signal
-XMH GP HG VBPQ HM sg13_lv_pmos w=0.3u l=2u ng=1  $ 1/77 of XMHD: 1.4e-7 to 2.4e-7 S
+XMH GP HG VBPQ HM sg13_lv_pmos w=0.3u l=2u ng=1  $ 1/77 of XMHD: 1.4e-7 to 2.4e-7 S at 60 nA, about 1.5 x that at 90 nA
 XMHA GP HG HM HM sg13_lv_pmos w=0.15u l=10u ng=1  $ two weak halves set HM's DC at the mean
 XMHB VBPQ HG HM HM sg13_lv_pmos w=0.15u l=10u ng=1
 XCH1 GP HM cap_cmim w=5.77u l=5.77u  $ 50 fF
@@ -94,7 +100,9 @@ XMHO2 HN HN HT VSS sg13_lv_nmos w=4u l=1u ng=1
 XMHL1 HO HO VDD VDD sg13_lv_pmos w=1u l=1u ng=1
 XMHL2 HN HO VDD VDD sg13_lv_pmos w=1u l=1u ng=1
 XMHD HN HG HG HN sg13_lv_pmos w=23u l=2u ng=1  $ well on its source, as XMH's on HM
-XMHS HG G VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1  $ 60 nA through XMHD
+XMHS HG G VSS VSS sg13_lv_nmos w=0.225u l=10u ng=1  $ 90 nA through XMHD
+* 90 nA, not 60: with XM2 at 100 um GP's swing is more one-sided, and at 60 nA the
+* other leakage on GP held it 3.3 mV high over a long tone at tt
 
 * clamp on CLAMP, half-size dummies on GP, PMOS wells on the bias side
 XMCN GP CLAMP VBPQ VSS sg13_lv_nmos w=2u l=0.13u ng=1
@@ -105,12 +113,15 @@ XMCND GP CLAMPB GP VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMCPD GP CLAMP GP VBPQ sg13_lv_pmos w=1u l=0.13u ng=1
 
 * snubber: keeps the inner loop stable when R1 is off (n = 0)
-XRS REF ns VSS rsil w=2u l=70u  $ 250 ohm; rsil, since rppd on a node without DC lost the .op at 85 C
-XCS ns VSS cap_cmim w=80u l=80u  $ ~10 pF, zero near 65 MHz
+XRS REF ns VSS rsil w=2u l=140u  $ 500 ohm; rsil, since rppd on a node without DC lost the .op at 85 C
+XCS ns VSS cap_cmim w=80u l=80u  $ ~10 pF, zero near 32 MHz
+* 500 ohm, not 250: with GN's lower conductance the loop's phase at n = 0 dipped to -187 deg
+* near 30 MHz at ss_cold while its gain was still 9; now -176 deg
 
 * sleep: IREF shunt, bias lines to their off rails
 XMSH IREF PD VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1  $ 10 uA at ~3 mV
 XMOG G PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMOGL GL PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMOP1 VBP PDB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMOP2 VBPC PDB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMOQ VBPQ PDB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
@@ -132,6 +143,8 @@ Cw_p1 p1 VSS 2f
 Cw_p11 p11 VSS 2f
 Cw_p21 p21 VSS 2f
 Cw_p31 p31 VSS 2f
+Cw_p41 p41 VSS 2f
+Cw_GL GL VSS 10f
 Cw_VBPQ VBPQ VSS 5f
 Cw_nt nt VSS 2f
 Cw_ed ed VSS 3f

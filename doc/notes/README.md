@@ -37,3 +37,5 @@ macro figures come from the sign-off benches.
 | [core-extracted-n0-peaking](core-extracted-n0-peaking.md) | drawn core (open) |
 | [core-holding-element-wiring](core-holding-element-wiring.md) | drawn core, CCII2 (open) |
 | [cycle-cold-start](cycle-cold-start.md) | cycle bench |
+| [ref-buffer-headroom](ref-buffer-headroom.md) | REF buffer |
+| [network-well-bootstrap](network-well-bootstrap.md) | feedback network |
