@@ -127,11 +127,44 @@ The bandwidth ratio is not repaired. It is set at n = 0 by a zero of CCII2's own
 | RC1, gain error scales with R2 / Z_T0 | answered in part: R2 is not doubled, RT doubled; Z1's own output resistance (estimated at about 0.8 Mohm at tt from the change of the error with RT) is CCII1's and not raised |
 | RC2, Cc from the worst crossing | Cc stays 5 pF with R2 unchanged; the n = 15 bandwidth at ss_cold is 11.24 MHz; ss_hot was not run |
 | RC3, I_max halves with R2 doubled | answered: R2 stays near 2.9 kohm; I_max about 80 uA at VR top and 30 uA at VR = 0 V against 18.75 uA (38.75 uA with the mixer DC) |
-| RC4, body effect with the well at REF | answered by the unequal gate coupling already in place (a = 0.607); the well is not bootstrapped; HD2 not rerun |
+| RC4, body effect with the well at REF | measured, not built: the network alone gives HD2 of -50.0, -48.0 and -46.6 dB at VR top with the wells on REF, and 16 to 21 dB worse with the wells following X2 (section "Well bootstrap") |
 | RC5, sink out of saturation at ss_cold | repaired: servoed replica, sink V_DS 0.41 V at every corner |
 | RC6, gate node slew and wake-up | CG stays 12 pF; the 30 uA boost settles V_G within 0.05 % 0.7 us after PD falls (block deck); V_G sleeps at about 4 mV with REF held; `system` settle_us 0.833 (tt) and 1.063 us (ss_cold); qfg_ready_error_mv 66.1 at ss_cold against 65 before, when it was CCII2's gate; the post does not name the gate, so this one is not traced; not run at ff_hot |
 | RC7, one tuning range | R2 ratio 1.68 to 1.72, n = 15 bandwidth ratio 0.63 to 0.72; this is less than the plan's goal of a half, chosen for the gain error at 0 V and for I_max |
 | RC8, CCII2's margin at n = 0 | loop bench rerun: pm_ccii2_deg 67.2 to 83.9 deg; 59.2 deg at n = 0 with VR low (tt and ff_hot) |
+
+## Well bootstrap (RC4)
+
+The review of the revised plan (RC4) estimated the network's HD2 at about -44.6 dB at VR top, from the body-effect term that the gate bootstrap leaves with the units' well on REF, and asked whether the well should follow X2 too. We measured the network alone and did not build it.
+
+For a unit whose gate moves by a v and whose well moves by b v, with one end fixed, the square-law coefficient of the triode current is proportional to (a - b)/m + b - 1/2. With the well on REF (b = 0) it vanishes at a = m/2, which is why the coupling devices put the gates at 0.607 of X2. Moving the well as well undoes that: with a kept near 0.6, b = 0.607 leaves a coefficient of about 0.1 and b = 1 about 0.17, against a residue of a few thousandths at b = 0. Both quadratic terms cancel together only at a = b = 1/2, which would need the coupling devices resized with the well.
+
+The deck is the network's netlist alone in a scratch copy with the units', dummies' and coupling devices' bulk on a port WELL, X1 held at REF (0.55 VDD) by an ideal source, 10 uA into IB, n = 15, the clamp released at 0.5 us, and 300 uA peak at 1 MHz pushed into X2 (the whole X2 current, so the output's 300 uA). WELL is REF + b (X2 - REF) from an ideal source. Harmonics of X2 - REF to the fifteenth over the last 4 periods of a 40 us run, with the project's `measure.spectrum.distortion`, at each corner's models from the `loop` bench's header. The gate fraction is the fundamental of the R1 group-8 gate line over that of X2.
+
+| Corner, VR | well | X2 peak (mV) | HD2 (dB) | HD3 (dB) | THD (dB) | gate / X2 |
+|---|---|---|---|---|---|---|
+| tt, top | REF | 58.9 | -50.0 | -51.5 | -47.6 | 0.609 |
+| tt, top | 0.607 of X2 | 58.8 | -29.5 | -46.3 | -29.4 | 0.640 |
+| tt, top | X2 | 59.0 | -25.1 | -41.5 | -25.0 | 0.661 |
+| ss_cold, top | REF | 55.5 | -48.0 | -49.1 | -45.5 | 0.611 |
+| ss_cold, top | 0.607 of X2 | 55.4 | -28.4 | -44.1 | -28.3 | 0.641 |
+| ss_cold, top | X2 | 55.6 | -24.3 | -39.5 | -24.1 | 0.661 |
+| ff_hot, top | REF | 60.5 | -46.6 | -53.2 | -45.8 | 0.607 |
+| ff_hot, top | 0.607 of X2 | 60.4 | -30.2 | -47.9 | -30.1 | 0.640 |
+| ff_hot, top | X2 | 60.6 | -25.7 | -42.8 | -25.6 | 0.661 |
+| tt, 0 V | REF | 101.9 | -38.5 | -34.4 | -32.9 | 0.589 |
+| tt, 0 V | 0.607 of X2 | 100.1 | -20.1 | -28.9 | -19.4 | 0.662 |
+| tt, 0 V | X2 | 104.6 | -14.4 | -20.9 | -13.1 | 0.712 |
+| ss_cold, 0 V | REF | 96.6 | -42.7 | -31.6 | -31.2 | 0.593 |
+| ss_cold, 0 V | 0.607 of X2 | 95.0 | -18.3 | -25.8 | -17.5 | 0.671 |
+| ss_cold, 0 V | X2 | 100.9 | -12.5 | -17.6 | -10.7 | 0.728 |
+| ff_hot, 0 V | REF | 102.7 | -35.5 | -36.9 | -33.1 | 0.586 |
+| ff_hot, 0 V | 0.607 of X2 | 101.0 | -21.5 | -31.7 | -21.1 | 0.655 |
+| ff_hot, 0 V | X2 | 104.3 | -16.0 | -24.1 | -15.2 | 0.701 |
+
+Disposition: with the wells on REF the network's own HD2 at VR top is -50.0, -48.0 and -46.6 dB (tt, ss_cold, ff_hot), not -44.6 dB, and a well that follows X2 loses 16 to 21 dB of it, as the coefficient above predicts (4.4 dB between b = 0.607 and b = 1, against 4 dB predicted). It does not pay, so the units' well stays on REF and nothing was built. The well would also load X2: the common well's capacitance from the devices alone (channels and junctions of the units, dummies and coupling devices) is 3.4 pF at tt, n = 15, VR top (an AC run of the same deck with the well driven alone), before the N-well's junction to the substrate, which neither the schematic nor the extraction models. The whole macro meets its THD with the network as it is: `thd` gives hd2_db -49.4, -48.4 and -46.8 dB and thd_db -43.8, -42.5 and -42.9 dB (tt, ss_cold, ff_hot).
+
+The figures also show where the network's own distortion is large: at VR = 0 V, where X2 swings about 100 mV on a lower overdrive, HD2 is -35.5 to -42.7 dB and HD3 -31.6 to -36.9 dB. THD is specified at VR top only; the datasheet must state it. Resizing the coupling devices for a = b = 1/2 with a bootstrapped well was not tried.
 
 ## Not met or open
 
