@@ -99,7 +99,7 @@ The review of the first circuit (FC6) found two devices of the buffer under thei
 - XM2 is 2.5 times wider (100/0.2 um), so 460 uA needs GN at 0.50 V instead of 0.56 V.
 - XM1 is 50 um wide at 25 uA instead of 40 um at 30 uA. Its V_SG is lower, so VG1 rises by 20 mV, and its V_dsat falls to 0.10 V.
 - XMPQ is one 2 um finger of XMP at 12.5 uA (XMP = 7 x XMPQ), four times the diode's area.
-- XMH's current is 90 nA instead of 60 nA, and C_bat 0.9 pF instead of 0.6 pF, so their corner stays where it was (about 60 kHz at ff_hot by the 60 nA figures scaled). With XM2 at 100 um, GP's swing under the tone is more one-sided, and at 60 nA the `hold` bench found GP 3.26 mV off its level at tt (2.21 mV before the repair), over the 3 mV row. At 90 nA it reads 2.61, -1.01 and -0.64 mV (tt, ss_cold, ff_hot) in a copy of the bench's deck. 120 nA gave 2.21 mV at tt but -4.15 mV at ss_cold, so the element is not simply stronger against the other leakage on GP.
+- XMH's current is 90 nA instead of 60 nA, and C_bat 0.9 pF instead of 0.6 pF, so their corner stays where it was (about 60 kHz at ff_hot by the 60 nA figures scaled). With XM2 at 100 um, GP's swing under the tone is more one-sided, and at 60 nA the `hold` bench found GP 3.26 mV off its level at tt (2.21 mV before the repair), over the 3 mV row. At 90 nA GP's held offset is 2.61, -1.01 and -0.64 mV (tt, ss_cold, ff_hot; `signoff sim signoff/volant.toml hold --corner C --samples 0`), and the row's figure, the worst gate, 2.61, 2.29 (CCII2's gate) and 0.64 mV. 120 nA gave 2.21 mV at tt but -4.15 mV at ss_cold, so the element is not simply stronger against the other leakage on GP.
 - The snubber's resistor is 500 ohm. With GN's conductance lower, the loop's phase at n = 0 dipped to -187 deg near 30 MHz at ss_cold while its gain was still 9, a conditionally stable loop. The larger resistor brings it back to -176 deg.
 
 REF's level moves by -1.5 to -1.9 mV, and the bias block takes about 15 uA more by the operating points' currents (10 uA more into the diode, 5 uA for GL; XMP's quiescent only splits differently between XM1 and XM2). The `supply` bench was not rerun.
