@@ -40,3 +40,5 @@ macro figures come from the sign-off benches.
 | [extracted-core-run-time](extracted-core-run-time.md) | drawn core, sign-off runs |
 | [ccii2-miller-copy](ccii2-miller-copy.md) | CCII2, outer loop |
 | [ccii2-ratio-headroom](ccii2-ratio-headroom.md) | CCII2 (open) |
+| [ref-buffer-headroom](ref-buffer-headroom.md) | REF buffer |
+| [network-well-bootstrap](network-well-bootstrap.md) | feedback network |
