@@ -116,14 +116,14 @@ From `signoff sim signoff/volant.toml BENCH --corner C --samples 0` on the schem
 
 The gain error falls with R2 at the low end of VR (5.1 to 5.4 kohm instead of 7.1 to 10.4 kohm) and with RT at about 980 kohm (490 kohm before) on CCII1's Z. Doubling RT alone took the error at tt from 0.327 to 0.242 dB. Under mismatch (`signoff sim signoff/volant.toml gain --corner ff_hot --samples 20`, with the level still at 0.25 V, which puts R2 at the low end of VR 2 % lower than now) the worst of 20 samples is 0.314 dB against 0.669 dB before, and every sample found its operating point. At ss_cold with the present netlist the same run was stopped after the nominal case and five samples. Four gave 0.107 to 0.201 dB. Sample 2 settled, from n = 11 up at both ends of VR, in a state where CCII2's follower is railed (its gate at 1.1398 V, X2 2.6 mV below REF and Z1 at 0.413 V at n = 15, so X2 must sink about 13 uA through R1), and its gain error is 25.5 dB. The first circuit's record shows a wrong state at ss_cold too (9.2 dB off). We read it as the DC of CCII1's X-to-Z mismatch, (1 + n) times, landing in CCII2's quasi-floating direction, which the network does not set; it was not traced further. Mismatch was not run at tt.
 
-The bandwidth ratio is not repaired. It is set at n = 0 by a zero of CCII2's own current transfer, not by the network (the note "A larger R2 widens the bandwidth ratio"), and R2 near 2.9 kohm is the best the network found for it.
+The bandwidth ratio was set at n = 0 by a zero of CCII2's own current transfer, not by the network (the note "A larger R2 widens the bandwidth ratio"), and R2 near 2.9 kohm is the best the network found for it. CCII2's Miller capacitor now returns to a follower of X, which brings the ratio to 1.52 to 1.57 on the schematic and 1.81 to 1.90 on the drawn core's extraction (the note "CCII2's Miller current copied to the output").
 
 ## Review of the revised plan
 
 | Finding | Answer here |
 |---|---|
 | FC5, VR steered against REF | repaired: bias-derived level, degenerated pair, floor; tuning ratio 1.68 to 1.72 at every corner; sink V_DS about 0.41 V |
-| FC4, bandwidth ratio | open: 2.47 to 2.77 (2.29 to 2.76 before); the cause found is a zero of CCII2's X-to-Z transfer at (1 + n) / (2 pi R2 C_X), C_X about 7 pF |
+| FC4, bandwidth ratio | repaired in CCII2: the Miller capacitor returns to a follower of X; 1.52 to 1.57 on the schematic, 1.81 to 1.90 on the extraction (open there) |
 | RC1, gain error scales with R2 / Z_T0 | answered in part: R2 is not doubled, RT doubled; Z1's own output resistance (estimated at about 0.8 Mohm at tt from the change of the error with RT) is CCII1's and not raised |
 | RC2, Cc from the worst crossing | Cc stays 5 pF with R2 unchanged; the n = 15 bandwidth at ss_cold is 11.24 MHz; ss_hot was not run |
 | RC3, I_max halves with R2 doubled | answered: R2 stays near 2.9 kohm; I_max about 80 uA at VR top and 30 uA at VR = 0 V against 18.75 uA (38.75 uA with the mixer DC) |

@@ -15,3 +15,8 @@ Cc went from 3.5 to 5 pF to pay for the pole the damper adds. The ratio came dow
 with the first CCII2; with the reworked CCII2 (lower quiescent, slower follower) it is 2.3 to 2.8
 over the corners. The attempts are recorded in doc/attempts. The row stays open: the next step is
 a faster CCII1 loop (a smaller r_i inductance) within the power budget, or a lower CCII2 r_o.
+
+Later: the cause that remained was CCII2's Miller current in its Z copy (the notes "A larger R2
+widens the bandwidth ratio" and "CCII2's Miller current copied to the output"). With the Miller
+capacitor on a follower of X the schematic gives 1.52 to 1.57, and the drawn core's extraction
+1.81 to 1.90 (signoff/pending).

@@ -14,3 +14,9 @@ CCII2's inner nodes (TAIL, TB, FOOT, G and QFG, each 10 to 40 times their estima
 Fix: open. The drawing already gives X2_N a single track between nets that follow it. The outer
 loop at n = 0 has to be designed for the extracted load on X2, and the bandwidth ratio, already an
 open row, stays open on the extraction.
+
+Later: the sign-off configuration now simulates the extraction in every bench of the macro. With
+CCII2's Miller capacitor on a follower of X the `gain` bench gives n = 0 at 23.9 (tt), 20.8
+(ss_cold) and 28.6 MHz (ff_hot) on the extraction against 17.1, 15.9 and 20.8 MHz on the
+schematic, and a bandwidth ratio of 1.86, 1.81 and 1.90 against 1.52 to 1.57. The row stays open
+on the extraction (signoff/pending).

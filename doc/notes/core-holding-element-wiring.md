@@ -18,3 +18,10 @@ capacitors' straps are 1 um wide, HG's goes straight left from XCHG's middle and
 clear of HM's; every PMOS well steps down to its parts' heights. At tt this gives 0.115, 0.925,
 0.415 and 0.034. What remains is mostly HM's own well and device wiring to VSS; the netlist can
 take it into XCH2 (smaller) and XCHG and XCHF (larger), which has not been done or simulated.
+
+Later: XCH2 is now 8.4 um (about 105 fF) and XCHG 25.8 um (1 pF), and the schematic's estimated
+loads on HM and HG are the drawn ones (90 and 37 fF). With the extraction in every bench of the
+macro, the old sizes had given THD of -35.2 dB at tt, -34.3 dB at ss_cold and -29.0 dB at ff_hot
+in the `thd` bench, against -43.8 to -42.5 dB on the schematic; a 10 us scratch run at tt without
+the extracted capacitors of HM, HG, HF and HV gave -40.4 dB against -37.7 dB with them. With the
+trimmed sizes, `core_gain` on the extraction gives HM / QFG 0.47 to 0.49 and HG / HM 0.94 to 0.95.

@@ -19,3 +19,7 @@ Fix: none in the network. R2 stays near 2.8 kohm. A smaller R2 (2/3 and 1/2 of i
 ratio only to 2.42 and 2.35, with the n = 15 response peaking by 3.3 to 4.6 dB. The ratio needs the
 X-side capacitive current kept out of CCII2's Z copy, or far less capacitance on X2 (open, in
 CCII2).
+
+Later: the Miller capacitor now returns to a source follower of X (the note "CCII2's Z output
+copied its Miller current"), which takes its current off X2. The ratio is 1.52 to 1.57 on the
+schematic and 1.81 to 1.90 on the drawn core's extraction.
