@@ -68,11 +68,12 @@ def figures(data, path="cycle.txt"):
         late = (time >= start + rise) & (time <= stop)
         for _, gate, bias in gates:
             worst_gate = max(worst_gate, float(np.max(np.abs(gate[late] - bias[late]))))
-        try:
-            settle_s = settle(time, current, start, stop, reference)
-        except MeasureError as error:
-            failures.append(f"the output does not settle after {name}: {error}")
+        # outside the band at the period's end: not settled; other errors fail the run
+        end = current[(time >= start) & (time <= stop - 10e-9)][-1]
+        if abs(end - reference) > BAND:
+            failures.append(f"the output does not settle after {name}")
             continue
+        settle_s = settle(time, current, start, stop, reference)
         if rise < settle_s:
             failures.append(f"READY rises {rise * 1e6:.3f} us after {name}, before the output "
                             f"settles at {settle_s * 1e6:.3f} us")

@@ -248,12 +248,14 @@ def wake(folder, name, settle_end, active, tone_start=None):
     if abs(last - reference) > ACTIVE_AGREEMENT_A:
         failed.append(f"the output at {settle_end * 1e6:.3g} us is {(last - reference) * 1e6:+.3g} "
                       f"uA from the active point at {active[0] * 1e6:.3g} to {active[1] * 1e6:.3g} us")
-    try:
+    # an output outside the band at the window's end has not settled; any other error of the
+    # settling routine is a fault of the record and fails the run
+    settle = None
+    if abs(current[window][-1] - reference) > SETTLE_BAND_A:
+        failed.append(f"the output does not settle by {settle_end * 1e6:.3g} us")
+    else:
         settle = timing.settle_time(time[window], current[window], reference, SETTLE_BAND_A,
                                     pd_fall)
-    except MeasureError as error:
-        settle = None
-        failed.append(f"the output does not settle: {error}")
     if ready is None:
         failed.append("READY never rises")
     else:
