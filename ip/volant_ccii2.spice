@@ -44,7 +44,7 @@ XMH QFG HG IB HM sg13_lv_pmos w=10u l=1u ng=1  $ 3e-7 S: more makes its peak cur
 XMHA QFG HG HM HM sg13_lv_pmos w=0.5u l=1u ng=1  $ two weak halves set HM's DC at the mean
 XMHB IB HG HM HM sg13_lv_pmos w=0.5u l=1u ng=1
 XCH1 QFG HM cap_cmim w=11.55u l=11.55u  $ 200 fF
-XCH2 HM IB cap_cmim w=8.4u l=8.4u
+XCH2 HM IB cap_cmim w=8.4u l=8.4u  $ 105 fF
 * XCH2 is smaller by HM's load in the drawn core (about 90 fF to VSS, IB and its neighbours),
 * so HM sits at the mean at the signal too; at 11.4 um HM followed 0.415 of QFG and THD fell
 * by 2 to 3 dB on the extraction
@@ -66,9 +66,9 @@ XMCG HG CLAMP HV VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  $ sets XMH's V_SG at wake
 * drains match; with a small mirror the buffer stood 3 to 9 mV off.
 XMBT BT VBP VDD VDD sg13_lv_pmos w=2u l=3u ng=1  $ 10 uA tail, less at ss_cold, where it runs in triode
 XMBA BD IB BT VDD sg13_lv_pmos w=16u l=2u ng=4  $ long: 0.4 mV of mismatch offset
-XMBB VCL VCL BT VDD sg13_lv_pmos w=16u l=2u ng=4
+XMBB VCL VCL BT VDD sg13_lv_pmos w=16u l=2u ng=4  $ matched to XMBA
 XMBL1 BD BD VSS VSS sg13_lv_nmos w=32.5u l=0.5u ng=13  $ XMB's units at XMB's density
-XMBL2 VCL BD VSS VSS sg13_lv_nmos w=32.5u l=0.5u ng=13
+XMBL2 VCL BD VSS VSS sg13_lv_nmos w=32.5u l=0.5u ng=13  $ mirror output, matched to XMBL1
 
 * Miller compensation, G to a follower of X
 * C_M returns to a source follower of X, not to X: Z copies every current of X's devices, and
