@@ -8,6 +8,15 @@ every capacitor, resistor and net is kept as extracted. A multi-finger device (n
 the models split its perimeter between gate edge and isolation edge by the finger count, and the
 core's n = 0 bandwidth moved by 9%.
 
+A finger whose drain and source are the same net (the coupling devices on X2_N, the clamp
+dummies, the unit row's end dummies) comes out of Magic as one terminal over both edges of its
+gate: the drain holds the area and perimeter of one of its two diffusion strips, and the source
+holds 0, or, on the first such finger of a net, that net's whole Metal1 area and perimeter, which
+is no junction at all. The coupling devices and clamp dummies are drawn as parts of one finger,
+whose two strips are end strips of the same size, so both ends take the drain's figure and the
+source's is dropped (the end dummies' junctions lie between REF and REF). A device left with 0
+on either end fails, since the kit's model would replace its areas with defaults of its own.
+
     python3 layout/merge_fingers.py build/extracted/volant_core.spice build/layout/volant_core_sim.spice
 """
 import re
@@ -68,8 +77,14 @@ def merge(lines):
         group = groups[key]
         flipped = drain != group["drain"]
         group["count"] += 1
+        areas = {end: value(given[end]) for end in ("ad", "as", "pd", "ps")}
+        if drain == source:
+            # both strips as the one that the drain holds; the source's figure is none of its own
+            if areas["ad"] <= 0 or areas["pd"] <= 0:
+                raise NetlistError(f"{name}: drain and source on {drain} and no area on its drain")
+            areas["as"], areas["ps"] = areas["ad"], areas["pd"]
         for mine, theirs in (("ad", "as"), ("as", "ad"), ("pd", "ps"), ("ps", "pd")):
-            group[theirs if flipped else mine] += value(given[mine])
+            group[theirs if flipped else mine] += areas[mine]
 
     result = []
     for item in out:
@@ -79,6 +94,9 @@ def merge(lines):
         group = groups[item]
         model, width, length, gate, bulk, _, layout = item
         count = group["count"]
+        for end in ("ad", "as", "pd", "ps"):
+            if group[end] <= 0:
+                raise NetlistError(f"{group['name']}: {end} is {group[end]:g}")
         result.append(
             f"{group['name']} {group['drain']} {gate} {group['source']} {bulk} {group['model']} "
             f"w={width} l={length} m={count} ad={group['ad'] / count:.6g} "

@@ -63,3 +63,45 @@ def test_continuation_lines_fail(tmp_path):
     source.write_text("X0 A G S VSS sg13_lv_nmos\n+ w=2.5u l=0.5u\n")
     with pytest.raises(merge_fingers.NetlistError):
         merge_fingers.main([str(source), str(tmp_path / "b.spice")])
+
+
+# coupling fingers with drain and source on one net, as Magic writes them: the drain holds one
+# diffusion strip, the source 0, or on the net's first such finger the net's whole Metal1
+SAME_NET = [
+    "X21 X2_N L2 X2_N REF sg13_lv_pmos ad=2.414p pd=14.88u as=0.223n ps=2.55616m w=7.1u l=1.5u pre_layout=0",
+    "X22 X2_N L2 X2_N REF sg13_lv_pmos ad=2.414p pd=14.88u as=0 ps=0 w=7.1u l=1.5u pre_layout=0",
+    "X23 X2_N L3 X2_N REF sg13_lv_pmos ad=2.414p pd=14.88u as=0 ps=0 w=7.1u l=1.5u pre_layout=0",
+    "X24 X2_N L3 X2_N REF sg13_lv_pmos ad=2.414p pd=14.88u as=0 ps=0 w=7.1u l=1.5u pre_layout=0",
+    "X25 X2_N L3 REF REF sg13_lv_pmos ad=3.06p pd=18.68u as=1.71p ps=9.38u w=9u l=1.5u pre_layout=0",
+]
+
+
+def test_same_net_fingers_have_both_strips_on_both_ends():
+    merged = devices(merge_fingers.merge(SAME_NET))
+    for name, count in (("X21", "2"), ("X23", "2")):
+        device = merged[name]
+        assert device["m"] == count
+        # each end one strip of 7.1 um by 0.34 um: neither 0 nor the net's Metal1
+        for end, expected in (("ad", 2.414e-12), ("as", 2.414e-12), ("pd", 14.88e-6),
+                              ("ps", 14.88e-6)):
+            assert float(device[end]) == pytest.approx(expected, rel=1e-6), (name, end)
+    # a device between two nets keeps its ends as extracted
+    assert float(merged["X25"]["as"]) == pytest.approx(1.71e-12)
+    assert float(merged["X25"]["ad"]) == pytest.approx(3.06e-12)
+
+
+def test_no_merged_device_has_an_end_of_zero():
+    for device in devices(merge_fingers.merge(FINGERS + SAME_NET)).values():
+        for end in ("ad", "as", "pd", "ps"):
+            assert float(device[end]) > 0
+
+
+@pytest.mark.parametrize("bad", [
+    # a same-net finger with nothing on its drain
+    "X0 X2_N L3 X2_N REF sg13_lv_pmos ad=0 pd=0 as=2.414p ps=14.88u w=7.1u l=1.5u pre_layout=0",
+    # a device between two nets with an end of 0 would take the kit's default areas
+    "X0 X2_N L3 REF REF sg13_lv_pmos ad=3.06p pd=18.68u as=0 ps=0 w=9u l=1.5u pre_layout=0",
+])
+def test_an_end_without_area_fails(bad):
+    with pytest.raises(merge_fingers.NetlistError):
+        merge_fingers.merge([bad])

@@ -98,3 +98,20 @@ At ss_cold the drawing before the last change to X2_N's track gave 0.188 dB and 
 LVS compares the layout with the three netlists less their estimated wire loads (the `Cw_` lines), which are ideal capacitors that no layout can hold. `make layout` writes that copy to `build/layout/volant_core.spice`. The extraction holds about 3.9 pF of wiring in all, against about 0.2 pF of estimates, because Magic also counts the Metal1-to-gate coupling inside each device. The largest signal nets are X2_N (361 fF against 30 fF estimated, mostly to the gate lines and REF), the gate line L3 (246 against 15), CCII2's TB (214 against 5), QFG (190 against 5), FOOT (188 against 5), TAIL (165 against 5), G (162 against 10), the replica's RD (128 against 3) and the gate driver's VG (120 against 10).
 
 The holding element's small nodes carry much more wiring than their estimates (HM 117 fF against 5, HG 84 against 2, HF 64 against 2), and no row of `signoff/volant_core.toml` holds them to a limit. HM has about 37 fF to VSS (mostly its own well) and 20 fF to QFG besides XCH1 and XCH2, so it sits at 0.41 to 0.42 of QFG's swing instead of the mean; HG has 25 fF to VSS and 12 fF to IB2 against XCHG's 500 fF; HF has 26 fF to VSS and 12 fF to IB2 beside XCHF's 20 fF, and still follows a tenth of HM. XMH's V_SG therefore swings about 1.5 times as much as on the schematic. Whether that moves CCII2's distortion has not been simulated here. The netlist, not the drawing, can close the rest: XCH2 smaller by the extracted load on HM's IB side (roughly 90 fF less, from the ratios above, to be checked by simulation), and larger XCHG and XCHF.
+
+## Junction areas of devices whose drain and source are one net
+
+`make extraction` takes Magic's netlist of the drawn core and merges each device's fingers into one device (`layout/merge_fingers.py`). The extraction gives every finger the area and perimeter of its drain and of its source diffusion, with two exceptions, which are the 43 fingers whose drain and source are the same net: the 32 coupling-device fingers on X2_N, the 8 fingers of the unit row's end dummies on REF (drain, source and well all REF) and the three clamp dummies XMCD, XMCD1 and XMCD2 on QFG, CG and VG. Magic makes such a finger one terminal over both edges of its gate and writes the area and perimeter of one of its two diffusion strips on the drain. On the source it writes 0 (38 fingers) or, on the first such finger of each net (5 fingers), the net's whole Metal1 area and perimeter, which is no junction: 223 um2 and 2556 um on X2_N, 398 um2 and 1674 um on REF, 4.2, 5.3 and 22.2 um2 on QFG, CG and VG. A source of 0 makes the kit's model replace both ends with its own defaults, which for a one-finger device are one end strip (W x 0.34 um) on each end.
+
+The coupling devices and the clamp dummies are drawn as parts of one finger, whose two diffusion strips are end strips of the same size (each coupling finger: two strips of 7.1 x 0.34 um, 2.414 um2 and 14.88 um each, counted on the drawing for all 32). So the merged device takes the drain's figure on both ends and drops the source's. The end dummies are parts of four fingers, whose inner strips are shared, so there the same rule is only near the drawing. The total is then the finger's two strips: for the 24 coupling fingers that had a source of 0 this is what the kit's defaults gave, and the change is on the first coupling group of X2_N (the 8 fingers on L2), which loses 204 um2 and 2437 um of junction perimeter to REF that it did not have, and on the clamp dummies' QFG, CG and VG. The end dummies' junctions lie between REF and REF and carry no signal. A merged device with 0 on any end, or a finger on one net with nothing on its drain, stops the merge.
+
+`signoff sim signoff/volant.toml ac --corner tt --samples 0`, on this drawing, with the merge before and after this change (n = 15, VR at the top):
+
+| Figure | tt | tt, -40 C | tt, 85 C |
+|---|---|---|---|
+| bw_mhz, before | 12.928 | 15.302 | 11.438 |
+| bw_mhz, after | 12.911 | 15.280 | 11.419 |
+| gain_db, before and after | 23.969 | 23.998 | 23.941 |
+| qfg_op_error_mv, before and after | 1.214 | 1.071 | 1.401 |
+
+The corrected X2_N group alone, with the clamp dummies left as before, gave 12.901 MHz at tt: the bandwidth moves by less than 0.3%. The other benches and corners were not rerun with this change.
