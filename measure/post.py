@@ -68,6 +68,10 @@ def qfg_pairs(path=QFG_LIST):
     names = re.findall(r"v\(\{\$top\}\.([\w.]+)\)", lines[0])
     if not names or len(names) % 2:
         raise MeasureError(f"{path}: the list does not hold gate and bias pairs")
+    # each gate and each bias level once: a name twice is a pair copied instead of written
+    twice = sorted({name for name in names if names.count(name) > 1})
+    if twice:
+        raise MeasureError(f"{path}: {', '.join(twice)} named twice in the list")
     return list(zip(names[0::2], names[1::2]))
 
 
@@ -90,7 +94,10 @@ def read_printed(path):
             raise MeasureError(f"{path}:{number}: not a number") from error
         if not math.isfinite(value):
             raise MeasureError(f"{path}:{number}: value not finite")
-        values[match.group(1).lower()] = value
+        name = match.group(1).lower()
+        if name in values:
+            raise MeasureError(f"{path}:{number}: {name} printed twice")
+        values[name] = value
     return values
 
 

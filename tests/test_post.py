@@ -380,3 +380,104 @@ def test_the_gate_list_holds_pairs():
     pairs = post.qfg_pairs()
     assert len(pairs) == 4
     assert ("xcore.xccii2_qfg", "ib2") in pairs
+
+
+# operating points: every node, not only the first, and each name once
+
+OP_NAMES = list(post_runs.op_values())
+
+
+def rewrite_printed(path, name, value):
+    """The print with one node's value replaced, as ngspice writes it (nan, -nan)."""
+    lines = path.read_text().splitlines()
+    index = [line.split(" = ")[0] for line in lines].index(name)
+    lines[index] = f"{name} = {value}"
+    path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("name", OP_NAMES)
+@pytest.mark.parametrize("value", ["nan", "-nan"])
+def test_nan_on_any_node_of_the_operating_point_fails(name, value, tmp_path, monkeypatch, capsys):
+    post_runs.ac(tmp_path)
+    rewrite_printed(tmp_path / "ac_op.txt", name, value)
+    fails("ac", tmp_path, monkeypatch, capsys, absent=["qfg_op_error_mv", "bw_mhz"])
+
+
+@pytest.mark.parametrize("name", OP_NAMES)
+def test_nan_at_one_of_the_32_operating_points_fails(name, tmp_path, monkeypatch, capsys):
+    # the gain bench takes the worst of its operating points, which must not drop a NaN
+    post_runs.gain(tmp_path)
+    rewrite_printed(tmp_path / "gain_op_0_7.txt", name, "nan")
+    fails("gain", tmp_path, monkeypatch, capsys, absent=["gain_error_db", "bw_ratio"])
+
+
+@pytest.mark.parametrize("name", OP_NAMES)
+def test_nan_at_the_noise_operating_point_fails(name, tmp_path, monkeypatch, capsys):
+    # the noise bench prints no figure of its operating point, which must still be whole
+    post_runs.noise(tmp_path)
+    rewrite_printed(tmp_path / "noise_op.txt", name, "nan")
+    fails("noise", tmp_path, monkeypatch, capsys, absent=["noise_pa"])
+
+
+@pytest.mark.parametrize("name", OP_NAMES)
+@pytest.mark.parametrize("where", ["before", "after"])
+def test_a_node_printed_twice_fails(name, where, tmp_path, monkeypatch, capsys):
+    # both values within every limit, so that no choice of one of them could fail the run
+    post_runs.ac(tmp_path)
+    op = tmp_path / "ac_op.txt"
+    lines = op.read_text().splitlines()
+    value = post_runs.op_values()[name] + 0.2e-3
+    lines.insert(0 if where == "before" else len(lines), f"{name} = {value:.7e}")
+    op.write_text("\n".join(lines) + "\n")
+    fails("ac", tmp_path, monkeypatch, capsys, absent=["qfg_op_error_mv", "bw_mhz"])
+
+
+@pytest.mark.parametrize("name", OP_NAMES)
+def test_a_node_found_under_two_names_fails(name, tmp_path, monkeypatch, capsys):
+    # a second instance whose name ends in the same node, e.g. v(xdut.xcopy.xcore.xnet_cg)
+    post_runs.ac(tmp_path)
+    op = tmp_path / "ac_op.txt"
+    inner = name[2:-1]
+    other = f"v({post_runs.TOP}.xcopy.{inner.split('.', 1)[1] if '.' in inner else inner})"
+    value = post_runs.op_values()[name] + 0.2e-3
+    op.write_text(op.read_text() + f"{other} = {value:.7e}\n")
+    fails("ac", tmp_path, monkeypatch, capsys, absent=["qfg_op_error_mv", "bw_mhz"])
+
+
+@pytest.mark.parametrize("names", [
+    "v({$top}.a) v({$top}.b) v({$top}.a) v({$top}.c)",
+    "v({$top}.a) v({$top}.b) v({$top}.c) v({$top}.b)",
+    "v({$top}.a) v({$top}.b) v({$top}.a) v({$top}.b)",
+])
+def test_a_name_twice_in_the_gate_list_fails(names, tmp_path):
+    listing = tmp_path / "qfg_nodes.inc"
+    listing.write_text(f".control\nset qfg_nodes = ( {names} )\n.endc\n")
+    with pytest.raises(post.MeasureError):
+        post.qfg_pairs(listing)
+
+
+def test_the_gate_list_names_each_node_once():
+    names = [name for pair in post.qfg_pairs() for name in pair]
+    assert len(set(names)) == len(names) == 8
+
+
+# the tuning range at both ends of VR
+
+@pytest.mark.parametrize("low_0, low_15, top_0, top_15", [(2e6, 4e6, 12e6, 16e6),
+                                                          (4e6, 2e6, 16e6, 12e6)])
+def test_tuning_range_takes_n15_at_both_ends_of_vr(low_0, low_15, top_0, top_15, tmp_path,
+                                                   monkeypatch, capsys):
+    # n = 0 and n = 15 differ at both ends, so the figure shows which code it was taken from
+    bandwidths = np.full(16, 14e6)
+    bandwidths[0], bandwidths[15] = top_0, top_15
+    post_runs.gain(tmp_path, bandwidths=bandwidths)
+    frequency = np.logspace(4, np.log10(5e8), 95)
+    lows = np.linspace(low_0, low_15, 16)
+    for code, corner in enumerate(lows):
+        magnitude = (1 + code) * abs(1 + 1j * 1e5 / corner)
+        post_runs.write_columns(tmp_path / f"gain_0_{code}.txt",
+                                [("frequency", frequency),
+                                 ("i(vload)", post_runs.single_pole(frequency, magnitude, corner))])
+    figures = passes("gain", tmp_path, monkeypatch, capsys)
+    assert figures["bw_tuning"] == pytest.approx(low_15 / top_15, rel=0.01)
+    assert figures["gain_error_db"] == pytest.approx(0.0, abs=1e-3)
