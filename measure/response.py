@@ -9,6 +9,8 @@ def _check(frequency, response):
     response = np.asarray(response, dtype=complex)
     if frequency.shape != response.shape or frequency.size < 3:
         raise MeasureError("frequency and response differ in length or are too short")
+    if not np.all(np.isfinite(frequency)):
+        raise MeasureError("frequency has values that are not finite")
     if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
         raise MeasureError("frequency does not rise from above zero")
     if not np.all(np.isfinite(response)):

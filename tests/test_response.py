@@ -95,3 +95,65 @@ def test_phase_margin_takes_the_worst_crossing():
     # in the other order the smaller margin is still the one returned
     phase = np.radians([-10.0, -150.0, -150.0, -90.0, -90.0, -170.0])
     assert phase_margin(frequency, magnitude * np.exp(1j * phase)) == pytest.approx(30.0, abs=0.5)
+
+
+# a response that is not whole, or a loop that is still closed at the top of its sweep
+
+def with_value(values, index, value):
+    values = np.array(values, dtype=complex)
+    values[index] = value
+    return values
+
+
+@pytest.mark.parametrize("index", [0, 100, 250, 400, -1])
+@pytest.mark.parametrize("value", [np.nan, complex(np.nan, 0.0), complex(1.0, np.nan), np.inf])
+def test_a_response_that_is_not_finite_fails(index, value):
+    # anywhere in the sweep, far from the reference and the -3 dB point as well as near them
+    response = with_value(single_pole(16.0, 12e6), index, value)
+    with pytest.raises(MeasureError):
+        gain_db_at(FREQUENCY, response, 1e5)
+    with pytest.raises(MeasureError):
+        bandwidth(FREQUENCY, response, 1e5)
+    loop = with_value(1000.0 / ((1 + 1j * FREQUENCY / 1e5) * (1 + 1j * FREQUENCY / 50e6)),
+                      index, value)
+    with pytest.raises(MeasureError):
+        phase_margin(FREQUENCY, loop)
+
+
+@pytest.mark.parametrize("index", [1, 250, -1])
+def test_a_frequency_that_is_not_finite_fails(index):
+    frequency = FREQUENCY.copy()
+    frequency[index] = np.nan
+    with pytest.raises(MeasureError):
+        gain_db_at(frequency, single_pole(16.0, 12e6), 1e5)
+    with pytest.raises(MeasureError):
+        bandwidth(frequency, single_pole(16.0, 12e6), 1e5)
+
+
+def test_worst_of_a_nan_fails():
+    with pytest.raises(MeasureError):
+        worst([0.1, float("nan"), 0.2])
+
+
+@pytest.mark.parametrize("top", [1.5, 1.01])
+def test_loop_gain_above_one_at_the_top_of_the_sweep_fails(top):
+    # |T| crosses one once with a fair margin and then rises above one again by the sweep's end:
+    # a crossing beyond the sweep is not seen, so no margin can be given
+    frequency = np.array([1e4, 1e5, 1e6, 1e7, 1e8, 1e9])
+    magnitude = np.array([100.0, 10.0, 0.5, 0.6, 0.9, top])
+    phase = np.radians([-10.0, -90.0, -100.0, -120.0, -150.0, -170.0])
+    with pytest.raises(MeasureError):
+        phase_margin(frequency, magnitude * np.exp(1j * phase))
+
+
+def test_loop_gain_below_one_at_the_bottom_of_the_sweep_fails():
+    loop = 0.9 / (1 + 1j * FREQUENCY / 1e5)
+    with pytest.raises(MeasureError):
+        phase_margin(FREQUENCY, loop)
+
+
+def test_gain_that_falls_3_db_only_beyond_the_sweep_fails():
+    # the response is still above its reference less 3 dB at the top of the sweep
+    response = single_pole(16.0, 2e9)
+    with pytest.raises(MeasureError):
+        bandwidth(FREQUENCY, response, 1e5)
