@@ -101,11 +101,11 @@ The holding element's small nodes carry much more wiring than their estimates (H
 
 ## Junction areas of devices whose drain and source are one net
 
-`make extraction` takes Magic's netlist of the drawn core and merges each device's fingers into one device (`layout/merge_fingers.py`). The extraction gives every finger the area and perimeter of its drain and of its source diffusion, with two exceptions, which are the 43 fingers whose drain and source are the same net: the 32 coupling-device fingers on X2_N, the 8 fingers of the unit row's end dummies on REF (drain, source and well all REF) and the three clamp dummies XMCD, XMCD1 and XMCD2 on QFG, CG and VG. Magic makes such a finger one terminal over both edges of its gate and writes the area and perimeter of one of its two diffusion strips on the drain. On the source it writes 0 (38 fingers) or, on the first such finger of each net (5 fingers), the net's whole Metal1 area and perimeter, which is no junction: 223 um2 and 2556 um on X2_N, 398 um2 and 1674 um on REF, 4.2, 5.3 and 22.2 um2 on QFG, CG and VG. A source of 0 makes the kit's model replace both ends with its own defaults, which for a one-finger device are one end strip (W x 0.34 um) on each end.
+`make extraction` takes Magic's netlist of the drawn core and merges each device's fingers into one device (`layout/merge_fingers.py`). The extraction gives every finger the area and perimeter of its drain and of its source diffusion, except the 43 fingers whose drain and source are the same net: the 32 coupling-device fingers on X2_N, the 8 fingers of the unit row's end dummies on REF (drain, source and well all REF) and the three clamp dummies XMCD, XMCD1 and XMCD2 on QFG, CG and VG. Magic makes such a finger one terminal over both edges of its gate and writes the area and perimeter of one of its two diffusion strips on the drain. On the source it writes 0 (38 fingers) or, on the first such finger of each net (5 fingers), the net's whole Metal1 area and perimeter, which is no junction: 223 um2 and 2556 um on X2_N, 398 um2 and 1674 um on REF, 4.2, 5.3 and 22.2 um2 on QFG, CG and VG. A source of 0 makes the kit's model replace both ends with its own defaults, which for a one-finger device are one end strip (W x 0.34 um) on each end.
 
 The coupling devices and the clamp dummies are drawn as parts of one finger, whose two diffusion strips are end strips of the same size (each coupling finger: two strips of 7.1 x 0.34 um, 2.414 um2 and 14.88 um each, counted on the drawing for all 32). So the merged device takes the drain's figure on both ends and drops the source's. The end dummies are parts of four fingers, whose inner strips are shared, so there the same rule is only near the drawing. The total is then the finger's two strips: for the 24 coupling fingers that had a source of 0 this is what the kit's defaults gave, and the change is on the first coupling group of X2_N (the 8 fingers on L2), which loses 204 um2 and 2437 um of junction perimeter to REF that it did not have, and on the clamp dummies' QFG, CG and VG. The end dummies' junctions lie between REF and REF and carry no signal. A merged device with 0 on any end, or a finger on one net with nothing on its drain, stops the merge.
 
-`signoff sim signoff/volant.toml ac --corner tt --samples 0`, on this drawing, with the merge before and after this change (n = 15, VR at the top):
+`signoff sim signoff/volant.toml ac --corner tt --samples 0` on this drawing, with the merge of commit 0b68bab (before) and of commit 9a52732 (after), n = 15, VR at the top:
 
 | Figure | tt | tt, -40 C | tt, 85 C |
 |---|---|---|---|
