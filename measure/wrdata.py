@@ -35,12 +35,12 @@ def read(path):
     column = 0
     while column < len(names):
         name = names[column]
+        if name in vectors:
+            raise MeasureError(f"{path}: vector {name} twice")
         if column + 1 < len(names) and names[column + 1] == name:
             vectors[name] = table[:, column] + 1j * table[:, column + 1]
             column += 2
         else:
-            if name in vectors:
-                raise MeasureError(f"{path}: vector {name} twice")
             vectors[name] = table[:, column]
             column += 1
     scale = vectors[names[0]]

@@ -18,3 +18,9 @@ def test_reads_complex_vectors():
 def test_garbled_or_missing_file_fails(name):
     with pytest.raises(MeasureError):
         read(CASES / name)
+
+
+def test_a_complex_vector_twice_apart_fails():
+    # v(out) as a complex pair, then again after another vector: neither copy may be taken
+    with pytest.raises(MeasureError, match="twice"):
+        read(CASES / "ac_vector_twice_apart.txt")
