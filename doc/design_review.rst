@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed twice before circuits were drawn, each time by reading the specification
-and the plan and working failing cases through by hand. The first circuit was then reviewed, and
+and the plan and working failing cases through as first-order calculations written in the review. The first circuit was then reviewed, and
 the plan's revision after it was reviewed again before it was built. The tables keep every case
 that failed, the fix taken, and the bench that shows it closed, on the schematic; each figure names
 its corner. The figures of the first two tables give the state in the local ``.ci/run`` of
@@ -270,7 +270,7 @@ Review of the plan's revision
 The revision of the plan after the first circuit (R2 doubled at the same unit overdrive, Cc
 halved, about 0.16 mW more for CCII1's input and CCII2's follower, VR steered against a level
 from the bias) was reviewed before it was built, again from the specification and the plan alone,
-by working its cases by hand and with single kit devices. Figures of the failing cases are first
+by first-order calculations of its cases and ngspice runs of single kit devices. Figures of the failing cases are first
 order.
 
 .. list-table::

@@ -10,7 +10,7 @@ ROOT = os.environ.get("VOLANT_ROOT", os.getcwd())
 GDS = os.environ.get("VOLANT_GDS", os.path.join(ROOT, "build/layout/volant_core.gds"))
 
 # Device sizes come from the netlists, so a resize there needs no edit here.
-# Placement, grouping and the order of tracks are written out by hand below.
+# Placement, grouping and the order of tracks are written out below as explicit coordinates.
 
 
 # netlists

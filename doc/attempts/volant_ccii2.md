@@ -63,7 +63,7 @@ near 32 MHz and n = 15 near 13 MHz at tt. Two attempts on it are recorded alread
 attempts (the damper and its Cc) and in the feedback network's block document (R2 and Cc).
 
 "scratch" marks a copy of the sign-off deck with only codes 0, 1, 2, 3 and 15 (or the loop
-bench's probes named), edited by hand and not kept; the other figures are from
+bench's probes named), run with ngspice outside sign-off and not kept; the other figures are from
 `signoff sim signoff/volant.toml BENCH --corner C --samples 0`.
 
 First the cause, from a copy of the gain deck at tt with 0 V sources in the drains of X's four

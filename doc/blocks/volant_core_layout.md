@@ -1,6 +1,6 @@
 # volant_core layout
 
-The drawn core is CCII2 with the feedback network, the subcircuit `volant_core`. It is drawn by one KLayout script, `layout/volant_core.py`, from the kit's PCells (SG13_dev: pmos, nmos, cmim, rppd, rsil, rhigh, ntap1, ptap1). `make layout` runs it and writes `build/layout/volant_core.gds` together with the schematic that LVS compares it with. The script reads every device's model, W, L and finger count from `ip/volant_core.spice`, `ip/volant_ccii2.spice` and `ip/volant_feedback.spice`, so a resize there needs no edit in the script. Placement, the grouping into rows and the order of tracks are written out by hand. If a device is added to a netlist, or a finger count no longer splits into the units drawn, the script stops and names the device.
+The drawn core is CCII2 with the feedback network, the subcircuit `volant_core`. It is drawn by one KLayout script, `layout/volant_core.py`, from the kit's PCells (SG13_dev: pmos, nmos, cmim, rppd, rsil, rhigh, ntap1, ptap1). `make layout` runs it and writes `build/layout/volant_core.gds` together with the schematic that LVS compares it with. The script reads every device's model, W, L and finger count from `ip/volant_core.spice`, `ip/volant_ccii2.spice` and `ip/volant_feedback.spice`, so a resize there needs no edit in the script. Placement, the grouping into rows and the order of tracks are written out in the script as explicit coordinates and lists. If a device is added to a netlist, or a finger count no longer splits into the units drawn, the script stops and names the device.
 
 ![volant_core layout](../volant_core.png)
 
@@ -72,7 +72,7 @@ The gate-coupling row is the core's figure that the layout moves: line capacitan
 
 The bench also prints, without a row, the core's current gain IOUT / I(R2) against 1 + n: -0.010 (ff_hot) to -0.012 dB at 100 kHz, and +0.71 (ff_hot), +0.84 (tt) and +0.90 dB (ss_cold) at 10 MHz, where the current into X2's own capacitance reaches IOUT but not R2. X2 sits 2.7 (ss_cold) to 7.1 mV (ff_hot) above Y2.
 
-It prints as well, without a row, how CCII2's holding element follows the signal at 1 MHz, all against IB: HM over QFG (0.5 wanted), HG over HM (1 wanted), HF over HM (0 wanted) and XMH's V_SG swing over QFG's. The same circuit with the schematic core (the three netlists with their estimated loads) gave the last column: a deck made by hand at tt from the one that signoff wrote for the bench (its header and circuit, the three netlists in place of the extraction, and a control section printing these ratios), run once with ngspice outside sign-off.
+It prints as well, without a row, how CCII2's holding element follows the signal at 1 MHz, all against IB: HM over QFG (0.5 wanted), HG over HM (1 wanted), HF over HM (0 wanted) and XMH's V_SG swing over QFG's. The same circuit with the schematic core (the three netlists with their estimated loads) gave the last column: a deck at tt derived from the one that signoff wrote for the bench (its header and circuit, the three netlists in place of the extraction, and a control section printing these ratios), run once with ngspice outside sign-off.
 
 | Ratio at 1 MHz | ss_cold | tt | ff_hot | tt, schematic core |
 |---|---|---|---|---|
@@ -83,7 +83,7 @@ It prints as well, without a row, how CCII2's holding element follows the signal
 
 The first drawing of the holding element (its well last in the resistor row, XCHG's HG strap between two IB straps, 2 um straps, one well rectangle) gave 0.398, 0.860, 0.458 and 0.057 at tt; the order of tracks, trunks and straps above and the stepped wells brought these to the table's figures (the note "Holding element's nodes loaded by the drawing").
 
-The figures below were taken on the previous drawing, with the first circuit's CCII2 holding chain and gate driver, and have not been rerun on the present one. The closed-loop bandwidth on the extracted core was also run by hand, outside sign-off: the `ac` deck that `signoff sim signoff/volant.toml ac` writes, with the extracted `volant_core` in place of the schematic one. It gave 12.71 MHz (tt), 11.07 MHz (ss_cold) and 15.34 MHz (ff_hot) at n = 15, against 12.99, 11.31 and 15.89 MHz with the schematic core and its estimated wire loads. At n = 0 the same deck at tt gave 45.0 MHz with 7.5 dB of peaking at 20 MHz, against 33.5 MHz and 5.9 dB on the schematic, so the extraction lowers the outer loop's margin at n = 0 and widens the bandwidth ratio. Removing the extracted capacitors of X2_N alone brings n = 0 back to 37.9 MHz (the note "Wider n = 0 bandwidth on the extracted core"). The `gain` deck, rerun the same way, gave these figures:
+The figures below were taken on the previous drawing, with the first circuit's CCII2 holding chain and gate driver, and have not been rerun on the present one. The closed-loop bandwidth on the extracted core was also run with ngspice outside sign-off: the `ac` deck that `signoff sim signoff/volant.toml ac` writes, with the extracted `volant_core` in place of the schematic one. It gave 12.71 MHz (tt), 11.07 MHz (ss_cold) and 15.34 MHz (ff_hot) at n = 15, against 12.99, 11.31 and 15.89 MHz with the schematic core and its estimated wire loads. At n = 0 the same deck at tt gave 45.0 MHz with 7.5 dB of peaking at 20 MHz, against 33.5 MHz and 5.9 dB on the schematic, so the extraction lowers the outer loop's margin at n = 0 and widens the bandwidth ratio. Removing the extracted capacitors of X2_N alone brings n = 0 back to 37.9 MHz (the note "Wider n = 0 bandwidth on the extracted core"). The `gain` deck, rerun the same way, gave these figures:
 
 | Figure | tt | ff_hot | tt, schematic core |
 |---|---|---|---|

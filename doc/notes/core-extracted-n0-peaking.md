@@ -1,7 +1,7 @@
 # Wider n = 0 bandwidth on the extracted core (open)
 
 Seen: with the extracted core in place of the schematic one (decks of `signoff sim
-signoff/volant.toml` rerun by hand), the `gain` bench gave a bandwidth ratio of 3.62 at tt and 3.39
+signoff/volant.toml` with the extracted core substituted, run with ngspice outside sign-off), the `gain` bench gave a bandwidth ratio of 3.62 at tt and 3.39
 at ff_hot, against 2.58 at tt on the schematic. The bandwidth at n = 15 moved little (12.70 against
 12.99 MHz at tt), but n = 0 went from 33.6 to 46.0 MHz at tt, and its peaking from 5.9 to 7.5 dB
 at 20 MHz. The gain error stayed where it was (0.327 dB at tt, 0.493 dB at ff_hot).
