@@ -5,6 +5,10 @@ Usage: python3 doc/results.py "run label" SPEC_DIR
 SPEC_DIR is a run's build/signoff/volant/spec, holding signoff's table.md and values.csv. Every
 status is signoff's own, as its table prints it, and every figure is a value it recorded; this
 script judges nothing. A corner where a row holds and signoff recorded no value reads "no value".
+A row run at the ends of the temperature range at each corner's process and supply shows the worst
+of them, with its temperature. signoff names as "schematic" every netlist that is not the macro's
+layout, also where the configuration puts a cell's extraction into it; the View column names that
+extraction for every row whose bench simulates a deck.
 """
 import csv
 import pathlib
@@ -56,8 +60,24 @@ def read_table(path):
     return statuses
 
 
+def split_where(where):
+    """(corner, temperature or None) of signoff's 'CORNER[ temp=T][ sample N]'."""
+    words = where.split()
+    corner, temperature = (words[0] if words else None), None
+    rest = words[1:]
+    if rest and rest[0].startswith("temp="):
+        temperature = rest.pop(0)[len("temp="):]
+        try:
+            float(temperature)
+        except ValueError:
+            return None, None
+    if rest and not (len(rest) == 2 and rest[0] == "sample" and rest[1].isdigit()):
+        return None, None
+    return (corner if corner in CORNERS else None), temperature
+
+
 def read_values(path):
-    """{row: {corner: [values]}} and {row: {netlists}} from signoff's values.csv."""
+    """{row: {corner: [(value, temperature)]}} and {row: {netlists}} from signoff's values.csv."""
     values, views = {}, {}
     try:
         with open(path, newline="") as handle:
@@ -70,20 +90,41 @@ def read_values(path):
             name, netlist = record["row"], record["netlist"]
         except (KeyError, TypeError, ValueError) as error:
             raise RecordError(f"{path}:{number}: not a row of values") from error
-        corner = next((c for c in CORNERS if where == c or where.startswith(c + " sample ")), None)
+        corner, temperature = split_where(where)
         if corner is None:
             raise RecordError(f"{path}:{number}: unknown corner {where}")
-        values.setdefault(name, {}).setdefault(corner, []).append(value)
+        values.setdefault(name, {}).setdefault(corner, []).append((value, temperature))
         views.setdefault(name, set()).add(netlist)
     return values, views
 
 
-def table(label, spec_dir, rows):
+def extracted_cells(path=CONFIGURATION[1]):
+    """Cells that the configuration simulates from their extraction, and its deck benches."""
+    with open(path, "rb") as handle:
+        configuration = tomllib.load(handle)
+    cells = [cell["name"] for cell in configuration.get("cell", []) if "extracted" in cell]
+    decks = {bench["name"] for bench in configuration.get("bench", []) if "deck" in bench}
+    return cells, decks
+
+
+def view_of(row, netlists, extracted, decks):
+    if not netlists:
+        return "none"
+    names = sorted(netlists)
+    bench = row.get("figure", "").split(".")[0]
+    if extracted and bench in decks and "schematic" in netlists:
+        names[names.index("schematic")] = (
+            f"extraction of {', '.join(extracted)}, other blocks schematic")
+    return ", ".join(names)
+
+
+def table(label, spec_dir, rows, extracted=(), decks=()):
     spec_dir = pathlib.Path(spec_dir)
     statuses = read_table(spec_dir / "table.md")
     values, views = read_values(spec_dir / "values.csv")
     lines = [f"Figures and statuses from signoff's table of {label}; the worst sample at each "
-             "corner where a row has mismatch samples.", "",
+             "corner where a row has mismatch samples, and the worst of the temperature ends, with its "
+             "temperature, where a row runs at both.", "",
              "| Row | Limit | tt | ss_cold | ff_hot | View | Status |",
              "|---|---|---|---|---|---|---|"]
     for row in rows:
@@ -98,10 +139,12 @@ def table(label, spec_dir, rows):
             if corner in measured:
                 # the worst in the direction of the limit, for display only
                 pick = max if "max" in row else min
-                cells.append(f"{pick(measured[corner]):.4g}")
+                value, temperature = pick(measured[corner], key=lambda pair: pair[0])
+                at = f" ({temperature} C)" if temperature is not None else ""
+                cells.append(f"{value:.4g}{at}")
             else:
                 cells.append("no value" if corner in wanted else "")
-        view = ", ".join(sorted(views.get(name, []))) or "none"
+        view = view_of(row, views.get(name, set()), extracted, decks)
         lines.append(f"| {name} | {limit_text(row)} | {' | '.join(cells)} | {view} | {status} |")
     return "\n".join(lines)
 
@@ -111,7 +154,8 @@ def main(argv):
         print(__doc__, file=sys.stderr)
         return 2
     try:
-        print(table(argv[1], argv[2], rows_of(CONFIGURATION)))
+        extracted, decks = extracted_cells()
+        print(table(argv[1], argv[2], rows_of(CONFIGURATION), extracted, decks))
     except RecordError as error:
         print(f"results: {error}", file=sys.stderr)
         return 1

@@ -53,3 +53,33 @@ def test_missing_or_garbled_records_fail(damage, tmp_path):
         table.write_text("".join(table.read_text().splitlines(keepends=True)[:3]))
     with pytest.raises(results.RecordError):
         results.table("a test run", tmp_path, ROWS)
+
+
+def test_temperature_ends_show_the_worst_with_its_temperature(tmp_path):
+    shutil.copytree(CASES / "results", tmp_path, dirs_exist_ok=True)
+    values = tmp_path / "values.csv"
+    lines = values.read_text().splitlines(keepends=True)
+    kept = [line for line in lines if not line.startswith("bandwidth,")]
+    values.write_text("".join(kept) + "bandwidth,tt temp=-40,15.2,MHz,schematic\n"
+                      "bandwidth,tt temp=85,11.4,MHz,schematic\n"
+                      "bandwidth,ss_cold temp=-40,11.5,MHz,schematic\n"
+                      "bandwidth,ss_cold temp=85,8.86,MHz,schematic\n"
+                      "bandwidth,ff_hot temp=-40,17.0,MHz,schematic\n"
+                      "bandwidth,ff_hot temp=85,13.5,MHz,schematic\n")
+    line = {line.split(" | ")[0].strip("| "): line for line in
+            results.table("a test run", tmp_path, ROWS, ["volant_core"], {"ac"}).splitlines()[4:]}
+    assert "| 11.4 (85 C) | 8.86 (85 C) | 13.5 (85 C) |" in line["bandwidth"]
+    # a deck bench's schematic netlist carries the extracted cell
+    assert "| extraction of volant_core, other blocks schematic |" in line["bandwidth"]
+    # a bench that is not a deck keeps signoff's name
+    assert "| schematic |" in line["sleep_current"]
+
+
+@pytest.mark.parametrize("where", ["tt temp=hot", "tt temp=85 extra", "tt sample x",
+                                   "nocorner temp=85"])
+def test_garbled_temperature_or_sample_fails(where, tmp_path):
+    shutil.copytree(CASES / "results", tmp_path, dirs_exist_ok=True)
+    values = tmp_path / "values.csv"
+    values.write_text(values.read_text() + f"bandwidth,{where},1.0,MHz,schematic\n")
+    with pytest.raises(results.RecordError):
+        results.table("a test run", tmp_path, ROWS)
