@@ -1,56 +1,53 @@
-volant-conveyor thd: 1 MHz tone at n = 15, 300 uA output peak, without and with the mixer DC
+volant-conveyor thd: a long 1 MHz tone at n = 15, 300 uA output peak, for THD, the held gates and the output quiescent; then the tone with the mixer DC
 .include $ROOT/ip/volant.spice
 .include $ROOT/benches/fixture.spice
-* transients of the whole macro want the tighter tolerance
-.options reltol=1e-4
-* the amplitude is scaled from a first short run so that the output peak is 300 uA
-.param n=15 vr={vdd} idc=0 amp=18.75u
-
-Iin mid iin sin({idc} {amp} 1meg 1u)
+* transients of the whole macro want the tighter tolerance; KLU, since at ss_cold the default
+* solver reorders its matrix at nearly every step (the note "Whole-circuit transients slow at ss_cold")
+.options reltol=1e-4 klu
+* 300 uA at the output is 18.75 uA at the input at n = 15; 1.3% more makes up the loop's gain
+* at 1 MHz, so the output peak is 300 uA within 1% at every corner
+.param n=15 vr={vdd} amp=19u idc=0
+* the long record: quiescent before the tone, 110 whole periods of tone, 100 us after it;
+* the second source cancels the first from its stop
+.param tone_on=30u tone_off=140u
+Iin mid iin sin({idc} {amp} 1meg {tone_on})
+Iinstop mid iin sin(0 {-amp} 1meg {tone_off})
 Vpd pd_src 0 0
 Vclk clk_src 0 0
-* the clamp opens at 0.3 us, as the sequencer would after a wake
-Vclamp clamp_src 0 pwl(0 {vdd} 0.3u {vdd} 0.31u 0)
+* the clamp opens 1.06 us after the start, as the sequencer opens it after a wake
+Vclamp clamp_src 0 pwl(0 {vdd} 1.06u {vdd} 1.07u 0)
 Xbclamp clamp_seq clamp_src vbench 0 sg13g2_buf_1
 Xdut vdd 0 vddo iref iin iout vr g0 g1 g2 g3 pd clk clamp_seq clk_gated
 + iin z1 ref ref x2 x2 x2 volant_analog
 
 .control
 set num_threads=1
+set top = xdut
+.endc
+.include $ROOT/benches/qfg_nodes.inc
+.control
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
-* without and with the mixer DC, each its own record
-set dcs = ( 0 -10u )
-set records = ( thd.txt thd_dc.txt )
-let k = 1
-while k <= 2
-  alterparam idc = $dcs[$&k]
-  alterparam amp = 18.75u
-  reset
-  * the 2 ns step resolves the 15th harmonic with 33 points a period
-  save i(vload) i(vddo)
-  tran 1n 3u 0 2n
-  if k = 1
-    meas tran iq_vddo avg i(vddo) from=0.8u to=1u
-    let iq_out_ua = -1e6 * iq_vddo
-    echo "iq_out_ua = $&iq_out_ua"
-  end
-  * the fundamental over the tone's second period scales the amplitude to a 300 uA output peak
-  linearize i(vload)
-  let ci = i(vload) * cos(2 * pi * 1e6 * time)
-  let si = i(vload) * sin(2 * pi * 1e6 * time)
-  meas tran ci_avg avg ci from=2u to=3u
-  meas tran si_avg avg si from=2u to=3u
-  let amp_300 = 18.75e-6 * 150e-6 / sqrt(ci_avg^2 + si_avg^2)
-  * the record is the tone's last 4 us after 100 us: each quasi-floating gate takes a step
-  * through its battery when the tone starts and recovers it over tens of microseconds
-  alterparam amp = $&amp_300
-  reset
-  save i(vload)
-  tran 1n 101u 96.5u 2n
-  wrdata $records[$&k] i(vload)
-  let k = k + 1
-end
+option numdgt=10
+* 5 ns steps at most: 13 points a period of the 15th harmonic, which reads THD within 0.1 dB
+* of 2 ns steps
+save i(vload) i(vddo) $qfg_nodes
+* the THD record ends on the tone's last whole period, a breakpoint of the second source
+stop when time = 140u
+tran 1n 240u 0 5n
+wrdata thd.txt i(vload)
+resume
+delete all
+wrdata hold.txt i(vload) i(vddo) $qfg_nodes
+* with 10 uA of mixer DC drawn from IIN through the wake-up and 30 whole periods of tone: THD
+* moves by at most 0.03 dB from the tone's 30th to its 110th microsecond at tt, ss_cold and ff_hot,
+* since with the DC on the driven side the gates take a far smaller step when the tone starts
+alterparam idc = -10u
+alterparam tone_on = 2u
+alterparam tone_off = 1
+reset
+save i(vload)
+tran 1n 32u 0 5n
+wrdata thd_dc.txt i(vload)
 .endc
 .end

@@ -1,6 +1,7 @@
-"""Figures of the hold bench: quasi-floating gates and output quiescent over a long tone.
+"""Figures of the thd bench: THD of its two records, and over its long tone the quasi-floating
+gates' held levels and the output quiescent before and after the tone.
 
-Run after benches/hold.sp as `python3 -m measure.hold`; prints `name = value` lines and ends
+Run after benches/thd.sp as `python3 -m measure.hold`; prints `name = value` lines and ends
 with a non-zero exit on a missing or garbled file or a figure that cannot be taken.
 """
 import sys
@@ -8,21 +9,25 @@ import sys
 import numpy as np
 
 from . import spectrum
-from .post import emit, node, qfg_pairs, run
+from .post import emit, node, qfg_pairs, run, thd
 from .wrdata import MeasureError, read, vector
 
 TONE_HZ = 1e6
+# the long record: the tone starts at TONE_ON and stops after 110 whole periods
 TONE_ON = 30e-6
-TONE_OFF = 230e-6
+TONE_OFF = 140e-6
 PEAK_A = 300e-6
 PEAK_TOLERANCE = 0.02
-THD_PERIODS = 10
-HARMONICS = 15
-# windows: before the tone, the last periods of the tone, and after the tone once each gate
-# has recovered the step of its driven plate's mean (time constants of 10 to 40 us)
+# windows: before the tone, the last 20 periods of the tone, and 90 to 100 us after the tone,
+# once each gate has recovered the step of its driven plate's mean (time constants of 10 to 40 us)
 BEFORE = (25e-6, 30e-6)
-HELD = (210e-6, 230e-6)
-AFTER = (320e-6, 330e-6)
+HELD = (120e-6, 140e-6)
+AFTER = (230e-6, 240e-6)
+# a THD record has settled when the THD of its last periods and of as many periods just before
+# agree within SETTLED_DB: a gate still recovering its step with a time constant of 30 us moves
+# THD by about an eighth of its remaining error from one window to the next
+SETTLE_PERIODS = 4
+SETTLED_DB = 0.03
 # short names of the gates of the benches' one list, for the printed figures
 QFG_LABELS = {"xbias.gp": "reference", "xccii1.qfg": "ccii1", "xcore.xccii2_qfg": "ccii2",
               "xcore.xnet_cg": "network"}
@@ -35,18 +40,19 @@ def window_mean(time, signal, start, stop):
     return float(np.mean(np.interp(grid, time, signal)))
 
 
-def thd(time, current):
-    """THD over harmonics 2 to 15 of the last whole periods before the tone stops."""
+def tone_peak(time, current):
+    """The fundamental over the tone's last 20 periods; fails off the specification's peak."""
     keep = time < TONE_OFF
     end = np.interp(TONE_OFF, time, current)
     time = np.append(time[keep], TONE_OFF)
     current = np.append(current[keep], end)
-    result = spectrum.distortion(time, current, TONE_HZ, THD_PERIODS, count=HARMONICS)
-    fundamental = result["fundamental"]
+    amplitudes, _ = spectrum.harmonics(time, current, TONE_HZ, int(round(
+        (HELD[1] - HELD[0]) * TONE_HZ)))
+    fundamental = float(amplitudes[0])
     if abs(fundamental - PEAK_A) > PEAK_TOLERANCE * PEAK_A:
         raise MeasureError(f"fundamental {fundamental * 1e6:.1f} uA, not within "
                            f"{PEAK_TOLERANCE:.0%} of {PEAK_A * 1e6:.0f} uA")
-    return float(result["thd_db"]), fundamental
+    return fundamental
 
 
 def gate_shift(time, difference):
@@ -66,7 +72,7 @@ def gate_shift(time, difference):
 
 
 def figures(path):
-    """Every figure of the record at `path`, in uA, dB and mV."""
+    """Every figure of the long record at `path`, in uA and mV."""
     data = read(path)
     time = data["time"]
     if time[0] > BEFORE[0] or time[-1] < AFTER[1]:
@@ -75,11 +81,10 @@ def figures(path):
     branch = -vector(data, "i(vddo)", path)
     before = window_mean(time, branch, *BEFORE)
     after = window_mean(time, branch, *AFTER)
-    result = {"iq_before_ua": before * 1e6, "iq_after_ua": after * 1e6,
+    # the quiescent before the tone is the specification's output-branch quiescent
+    result = {"iq_out_ua": before * 1e6, "iq_after_ua": after * 1e6,
               "iq_change_ua": (after - before) * 1e6}
-    thd_db, fundamental = thd(time, vector(data, "i(vload)", path))
-    result["thd_db"] = thd_db
-    result["peak_ua"] = fundamental * 1e6
+    result["tone_peak_ua"] = tone_peak(time, vector(data, "i(vload)", path)) * 1e6
     worst = held_worst = 0.0
     for gate, bias in qfg_pairs():
         name = QFG_LABELS.get(gate, gate.replace(".", "_"))
@@ -95,13 +100,38 @@ def figures(path):
     return result
 
 
-def hold(folder):
+def settling(path):
+    """THD of a record's last SETTLE_PERIODS periods less THD of as many periods before, in dB.
+
+    The record ends on the tone's last whole period, as the THD routine reads it; a change
+    over SETTLED_DB means that the gates have not settled under the tone."""
+    data = read(path)
+    time = data["time"]
+    current = vector(data, "i(vload)", path)
+    last = spectrum.distortion(time, current, TONE_HZ, SETTLE_PERIODS)["thd_db"]
+    end = time[-1] - SETTLE_PERIODS / TONE_HZ
+    keep = time < end
+    earlier = spectrum.distortion(np.append(time[keep], end),
+                                  np.append(current[keep], np.interp(end, time, current)),
+                                  TONE_HZ, SETTLE_PERIODS)["thd_db"]
+    change = float(last - earlier)
+    if abs(change) > SETTLED_DB:
+        raise MeasureError(f"{path}: THD moves by {change:+.3f} dB from one {SETTLE_PERIODS}-period "
+                           f"window to the next; the gates have not settled under the tone")
+    return change
+
+
+def bench(folder):
+    # THD of the long tone and of the tone with the mixer DC, each over its record's last periods
+    thd(folder)
+    emit("thd_settle_db", settling(folder / "thd.txt"))
+    emit("thd_dc_settle_db", settling(folder / "thd_dc.txt"))
     for name, value in figures(folder / "hold.txt").items():
         emit(name, value)
 
 
 def main():
-    return run(hold)
+    return run(bench)
 
 
 if __name__ == "__main__":

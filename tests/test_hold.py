@@ -9,35 +9,11 @@ F0 = 1e6
 NODES = {"reference": ("xbias.gp", "xbias.vbpq", 0.70), "ccii1": ("xccii1.qfg", "ib1", 0.40),
          "ccii2": ("xcore.xccii2_qfg", "ib2", 0.23),
          "network": ("xcore.xnet_cg", "xcore.xnet_vg", 0.15)}
+# a gate returns from its held level with this time constant once the tone stops
+RECOVERY = 20e-6
 
 
-def record(path, shifts=None, peak=300e-6, harmonics=None, iq=(20e-6, 18e-6), kicks=None,
-           seed=1):
-    """A hold record: tone, VDDO current and gates, each gate ramping to its own shift."""
-    shifts = shifts or {}
-    kicks = kicks or {}
-    harmonics = harmonics or {}
-    rng = np.random.default_rng(seed)
-    steps = rng.uniform(0.5, 1.5, 70000)
-    time = np.cumsum(steps)
-    time = (time - time[0]) / (time[-1] - time[0]) * hold.AFTER[1]
-    on = (time >= hold.TONE_ON) & (time < hold.TONE_OFF)
-    phase = 2 * np.pi * F0 * (time - hold.TONE_ON)
-    tone = peak * np.sin(phase)
-    for order, level_db in harmonics.items():
-        tone = tone + peak * 10 ** (level_db / 20) * np.sin(order * phase + 0.4)
-    load = np.where(on, tone, 0.0) + 5e-6
-    branch = np.where(time < 0.5 * (hold.TONE_OFF + hold.AFTER[0]), iq[0], iq[1])
-    columns = {"time": time, "i(vload)": load, "i(vddo)": -branch}
-    # each gate drifts linearly until the last periods of the tone and stays there; a kick
-    # steps it at the start of the tone and decays in 10 us
-    ramp = np.clip((time - hold.TONE_ON) / (hold.HELD[0] - hold.TONE_ON), 0, 1)
-    decay = np.where(time >= hold.TONE_ON, np.exp(-(time - hold.TONE_ON) / 10e-6), 0.0)
-    for name, (gate, bias, level) in NODES.items():
-        swing = np.where(on, 0.15 * np.sin(phase), 0.0)
-        columns[f"v(xdut.{gate})"] = (level + swing + shifts.get(name, 0.0) * ramp
-                                      + kicks.get(name, 0.0) * decay)
-        columns[f"v(xdut.{bias})"] = np.full_like(time, level)
+def write(path, columns):
     with open(path, "w") as handle:
         handle.write(" ".join(columns) + "\n")
         for row in zip(*columns.values()):
@@ -45,23 +21,92 @@ def record(path, shifts=None, peak=300e-6, harmonics=None, iq=(20e-6, 18e-6), ki
     return path
 
 
+def uneven_time(stop, points, seed):
+    """Uneven steps from 0 to stop, as ngspice writes them."""
+    rng = np.random.default_rng(seed)
+    time = np.cumsum(rng.uniform(0.5, 1.5, points))
+    return (time - time[0]) / (time[-1] - time[0]) * stop
+
+
+def record(path, shifts=None, peak=300e-6, iq=(20e-6, 18e-6), kicks=None, drop=(), seed=1):
+    """A long record: tone, VDDO current and gates. Each gate ramps to its own shift by the
+    last periods of the tone, holds it to the tone's end and returns from it afterwards; a kick
+    steps it at the start of the tone and decays in 10 us. Columns in `drop` are left out."""
+    shifts = shifts or {}
+    kicks = kicks or {}
+    time = uneven_time(hold.AFTER[1], 70000, seed)
+    on = (time >= hold.TONE_ON) & (time < hold.TONE_OFF)
+    phase = 2 * np.pi * F0 * (time - hold.TONE_ON)
+    load = np.where(on, peak * np.sin(phase), 0.0) + 5e-6
+    branch = np.where(time < 0.5 * (hold.TONE_OFF + hold.AFTER[0]), iq[0], iq[1])
+    columns = {"time": time, "i(vload)": load, "i(vddo)": -branch}
+    ramp = np.clip((time - hold.TONE_ON) / (hold.HELD[0] - hold.TONE_ON), 0, 1)
+    ramp = np.where(time < hold.TONE_OFF, ramp,
+                    np.exp(-np.maximum(time - hold.TONE_OFF, 0) / RECOVERY))
+    decay = np.where(time >= hold.TONE_ON, np.exp(-(time - hold.TONE_ON) / 10e-6), 0.0)
+    for name, (gate, bias, level) in NODES.items():
+        swing = np.where(on, 0.15 * np.sin(phase), 0.0)
+        columns[f"v(xdut.{gate})"] = (level + swing + shifts.get(name, 0.0) * ramp
+                                      + kicks.get(name, 0.0) * decay)
+        columns[f"v(xdut.{bias})"] = np.full_like(time, level)
+    for name in drop:
+        del columns[name]
+    return write(path, columns)
+
+
+def tone(path, periods=12, peak=300e-6, harmonics=None, change_db=0.0, offset=0.0, seed=2):
+    """A THD record ending on its tone's last whole period. Every harmonic's level moves by
+    change_db each SETTLE_PERIODS periods, as it does while the gates recover."""
+    harmonics = {3: -45.0, 9: -50.0} if harmonics is None else harmonics
+    stop = periods / F0
+    time = uneven_time(stop, periods * 300, seed)
+    phase = 2 * np.pi * F0 * time
+    # the level at the middle of the last window is the nominal one
+    middle = stop - 0.5 * hold.SETTLE_PERIODS / F0
+    scale = 10 ** (change_db / 20 * (time - middle) / (hold.SETTLE_PERIODS / F0))
+    current = offset + peak * np.sin(phase)
+    for order, level in harmonics.items():
+        current = current + scale * peak * 10 ** (level / 20) * np.sin(order * phase + 0.3)
+    return write(path, {"time": time, "i(vload)": current})
+
+
+def bench_folder(folder, **hold_case):
+    tone(folder / "thd.txt", harmonics={3: -45.0, 9: -48.0})
+    tone(folder / "thd_dc.txt", harmonics={2: -47.0, 5: -52.0}, offset=160e-6)
+    record(folder / "hold.txt", **hold_case)
+    return folder
+
+
+def printed(capsys):
+    figures = {}
+    for line in capsys.readouterr().out.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return figures
+
+
 def test_known_record(tmp_path):
-    path = record(tmp_path / "hold.txt", shifts={"ccii2": -2e-3, "reference": 0.5e-3},
-                  harmonics={3: -46.0, 9: -46.0})
+    path = record(tmp_path / "hold.txt", shifts={"ccii2": -2e-3, "reference": 0.5e-3})
     result = hold.figures(path)
-    assert result["iq_before_ua"] == pytest.approx(20.0, abs=0.01)
+    assert result["iq_out_ua"] == pytest.approx(20.0, abs=0.01)
     assert result["iq_after_ua"] == pytest.approx(18.0, abs=0.01)
     # a fall reads negative
     assert result["iq_change_ua"] == pytest.approx(-2.0, abs=0.01)
-    assert result["peak_ua"] == pytest.approx(300.0, rel=2e-3)
-    # the ninth harmonic counts as much as the third: 3 dB above either alone
-    assert result["thd_db"] == pytest.approx(-46.0 + 10 * np.log10(2), abs=0.1)
+    assert result["tone_peak_ua"] == pytest.approx(300.0, rel=2e-3)
     assert result["shift_ccii2_mv"] == pytest.approx(-2.0, abs=0.02)
     assert result["shift_reference_mv"] == pytest.approx(0.5, abs=0.02)
     assert result["shift_ccii1_mv"] == pytest.approx(0.0, abs=0.02)
     assert result["qfg_shift_mv"] == pytest.approx(2.0, abs=0.02)
     assert result["held_ccii2_mv"] == pytest.approx(-2.0, abs=0.02)
     assert result["qfg_held_mv"] == pytest.approx(2.0, abs=0.02)
+
+
+def test_held_level_is_taken_during_the_tone(tmp_path):
+    # the gate returns from its held level once the tone stops, so a window after the tone
+    # reads less than the shift
+    result = hold.figures(record(tmp_path / "hold.txt", shifts={"ccii1": 2.5e-3}))
+    assert result["held_ccii1_mv"] == pytest.approx(2.5, abs=0.02)
+    assert result["qfg_held_mv"] == pytest.approx(2.5, abs=0.02)
 
 
 def test_kick_counts_in_the_worst_shift_but_not_in_the_held_level(tmp_path):
@@ -94,9 +139,17 @@ def test_rising_quiescent_reads_positive(tmp_path):
     assert result["iq_change_ua"] == pytest.approx(3.0, abs=0.01)
 
 
-def test_wrong_tone_gives_no_figure(tmp_path):
+@pytest.mark.parametrize("peak", [280e-6, 290.5e-6, 309.5e-6])
+def test_wrong_tone_gives_no_figure(tmp_path, peak):
+    # 3.2% off is out of the 2% tolerance, and out of twice that tolerance less a margin
     with pytest.raises(MeasureError):
-        hold.figures(record(tmp_path / "hold.txt", peak=280e-6))
+        hold.figures(record(tmp_path / "hold.txt", peak=peak))
+
+
+@pytest.mark.parametrize("peak", [295e-6, 305e-6])
+def test_tone_within_its_tolerance_gives_figures(tmp_path, peak):
+    result = hold.figures(record(tmp_path / "hold.txt", peak=peak))
+    assert result["tone_peak_ua"] == pytest.approx(peak * 1e6, rel=2e-3)
 
 
 def test_missing_record_fails(tmp_path):
@@ -104,18 +157,57 @@ def test_missing_record_fails(tmp_path):
         hold.figures(tmp_path / "hold.txt")
 
 
-def test_missing_gate_fails(tmp_path):
-    path = record(tmp_path / "hold.txt")
-    lines = path.read_text().splitlines()
-    column = lines[0].split().index("v(xdut.xcore.xccii2_qfg)")
-    trimmed = [" ".join(field for index, field in enumerate(line.split()) if index != column)
-               for line in lines]
-    path.write_text("\n".join(trimmed) + "\n")
+@pytest.mark.parametrize("column", ["v(xdut.xcore.xccii2_qfg)", "i(vddo)", "i(vload)"])
+def test_missing_column_fails(tmp_path, column):
     with pytest.raises(MeasureError):
-        hold.figures(path)
+        hold.figures(record(tmp_path / "hold.txt", drop=[column]))
 
 
 @pytest.mark.parametrize("name", ["hold_garbled.txt", "hold_short.txt"])
 def test_garbled_record_fails(name):
     with pytest.raises(MeasureError):
         hold.figures(CASES / name)
+
+
+def test_settled_record_gives_its_change(tmp_path):
+    assert hold.settling(tone(tmp_path / "thd.txt", change_db=0.02)) == pytest.approx(0.02, abs=0.004)
+    assert hold.settling(tone(tmp_path / "thd.txt", change_db=-0.02)) == pytest.approx(-0.02, abs=0.004)
+
+
+@pytest.mark.parametrize("change", [0.045, -0.045, 0.5])
+def test_unsettled_record_fails(tmp_path, change):
+    # 0.045 dB is over the 0.03 dB tolerance, and under twice that tolerance
+    with pytest.raises(MeasureError):
+        hold.settling(tone(tmp_path / "thd.txt", change_db=change))
+
+
+def test_record_shorter_than_two_windows_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        hold.settling(tone(tmp_path / "thd.txt", periods=7))
+
+
+def test_bench_prints_every_figure(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(bench_folder(tmp_path, shifts={"ccii2": -2e-3})))
+    assert hold.main() == 0
+    figures = printed(capsys)
+    expected = 10 * np.log10(10 ** -4.5 + 10 ** -4.8)
+    assert figures["thd_db"] == pytest.approx(expected, abs=0.1)
+    assert figures["hd2_dc_db"] == pytest.approx(-47.0, abs=0.1)
+    assert figures["thd_dc_db"] == pytest.approx(10 * np.log10(10 ** -4.7 + 10 ** -5.2), abs=0.1)
+    assert figures["peak_ua"] == pytest.approx(300.0, rel=2e-3)
+    assert figures["qfg_held_mv"] == pytest.approx(2.0, abs=0.02)
+    assert figures["iq_out_ua"] == pytest.approx(20.0, abs=0.01)
+    assert figures["thd_settle_db"] == pytest.approx(0.0, abs=0.003)
+
+
+@pytest.mark.parametrize("name", ["thd.txt", "thd_dc.txt", "hold.txt"])
+def test_bench_with_a_missing_record_fails(tmp_path, monkeypatch, capsys, name):
+    monkeypatch.setenv("SIGNOFF_DIR", str(bench_folder(tmp_path)))
+    (tmp_path / name).unlink()
+    assert hold.main() != 0
+
+
+def test_bench_with_unsettled_mixer_record_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(bench_folder(tmp_path)))
+    tone(tmp_path / "thd_dc.txt", harmonics={2: -47.0}, offset=160e-6, change_db=0.2)
+    assert hold.main() != 0

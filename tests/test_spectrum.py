@@ -89,6 +89,23 @@ def test_drifting_record_fails():
         distortion(time, signal, F0, periods=4)
 
 
+def creep(share):
+    """A tone whose level creeps so that the window's last period stands `share` of the
+    fundamental from its first, three periods earlier."""
+    time, signal = tone(-45.0)
+    return time, signal + share * 300e-6 * time / 3e-6
+
+
+def test_drift_over_the_tolerance_fails():
+    # 0.3% is over the 0.2% tolerance and under twice that tolerance
+    with pytest.raises(MeasureError):
+        distortion(*creep(3e-3), F0, periods=4)
+
+
+def test_drift_under_the_tolerance_passes():
+    assert distortion(*creep(1e-3), F0, periods=4)["hd2_db"] == pytest.approx(-45.0, abs=0.2)
+
+
 @pytest.mark.parametrize("periods", [3.5, 1])
 def test_window_of_whole_periods_only(periods):
     with pytest.raises(MeasureError):
