@@ -16,6 +16,8 @@ TONE_HZ = 1e6
 # the long record: the tone starts at TONE_ON and stops after 110 whole periods
 TONE_ON = 30e-6
 TONE_OFF = 140e-6
+# the record with the mixer DC ends after 30 whole periods of tone from 2 us
+MIXER_END = 32e-6
 PEAK_A = 300e-6
 PEAK_TOLERANCE = 0.02
 # windows: before the tone, the last 20 periods of the tone, and 90 to 100 us after the tone,
@@ -100,13 +102,16 @@ def figures(path):
     return result
 
 
-def settling(path):
+def settling(path, stop):
     """THD of a record's last SETTLE_PERIODS periods less THD of as many periods before, in dB.
 
-    The record ends on the tone's last whole period, as the THD routine reads it; a change
-    over SETTLED_DB means that the gates have not settled under the tone."""
+    The record must end at `stop`, on the tone's last whole period, where the THD routine reads
+    it; a change over SETTLED_DB means that the gates have not settled under the tone."""
     data = read(path)
     time = data["time"]
+    if abs(time[-1] - stop) > 1e-12:
+        raise MeasureError(f"{path}: record ends at {time[-1]:.6g} s, not on the tone's last "
+                           f"period at {stop:.6g} s")
     current = vector(data, "i(vload)", path)
     last = spectrum.distortion(time, current, TONE_HZ, SETTLE_PERIODS)["thd_db"]
     end = time[-1] - SETTLE_PERIODS / TONE_HZ
@@ -116,16 +121,17 @@ def settling(path):
                                   TONE_HZ, SETTLE_PERIODS)["thd_db"]
     change = float(last - earlier)
     if abs(change) > SETTLED_DB:
-        raise MeasureError(f"{path}: THD moves by {change:+.3f} dB from one {SETTLE_PERIODS}-period "
-                           f"window to the next; the gates have not settled under the tone")
+        raise MeasureError(f"{path}: THD moves by {change:+.3f} dB from one "
+                           f"{SETTLE_PERIODS}-period window to the next; the gates have not "
+                           "settled under the tone")
     return change
 
 
 def bench(folder):
     # THD of the long tone and of the tone with the mixer DC, each over its record's last periods
     thd(folder)
-    emit("thd_settle_db", settling(folder / "thd.txt"))
-    emit("thd_dc_settle_db", settling(folder / "thd_dc.txt"))
+    emit("thd_settle_db", settling(folder / "thd.txt", TONE_OFF))
+    emit("thd_dc_settle_db", settling(folder / "thd_dc.txt", MIXER_END))
     for name, value in figures(folder / "hold.txt").items():
         emit(name, value)
 

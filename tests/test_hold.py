@@ -54,12 +54,13 @@ def record(path, shifts=None, peak=300e-6, iq=(20e-6, 18e-6), kicks=None, drop=(
     return write(path, columns)
 
 
-def tone(path, periods=12, peak=300e-6, harmonics=None, change_db=0.0, offset=0.0, seed=2):
-    """A THD record ending on its tone's last whole period. Every harmonic's level moves by
-    change_db each SETTLE_PERIODS periods, as it does while the gates recover."""
+def tone(path, periods=12, peak=300e-6, harmonics=None, change_db=0.0, offset=0.0, seed=2,
+         stop=hold.TONE_OFF):
+    """A THD record of the tone's last periods, ending on its last whole period at stop. Every
+    harmonic's level moves by change_db each SETTLE_PERIODS periods, as it does while the gates
+    recover."""
     harmonics = {3: -45.0, 9: -50.0} if harmonics is None else harmonics
-    stop = periods / F0
-    time = uneven_time(stop, periods * 300, seed)
+    time = stop - periods / F0 + uneven_time(periods / F0, periods * 300, seed)
     phase = 2 * np.pi * F0 * time
     # the level at the middle of the last window is the nominal one
     middle = stop - 0.5 * hold.SETTLE_PERIODS / F0
@@ -72,7 +73,8 @@ def tone(path, periods=12, peak=300e-6, harmonics=None, change_db=0.0, offset=0.
 
 def bench_folder(folder, **hold_case):
     tone(folder / "thd.txt", harmonics={3: -45.0, 9: -48.0})
-    tone(folder / "thd_dc.txt", harmonics={2: -47.0, 5: -52.0}, offset=160e-6)
+    tone(folder / "thd_dc.txt", harmonics={2: -47.0, 5: -52.0}, offset=160e-6,
+         stop=hold.MIXER_END)
     record(folder / "hold.txt", **hold_case)
     return folder
 
@@ -170,20 +172,21 @@ def test_garbled_record_fails(name):
 
 
 def test_settled_record_gives_its_change(tmp_path):
-    assert hold.settling(tone(tmp_path / "thd.txt", change_db=0.02)) == pytest.approx(0.02, abs=0.004)
-    assert hold.settling(tone(tmp_path / "thd.txt", change_db=-0.02)) == pytest.approx(-0.02, abs=0.004)
+    for change in (0.02, -0.02):
+        path = tone(tmp_path / "thd.txt", change_db=change)
+        assert hold.settling(path, hold.TONE_OFF) == pytest.approx(change, abs=0.004)
 
 
 @pytest.mark.parametrize("change", [0.045, -0.045, 0.5])
 def test_unsettled_record_fails(tmp_path, change):
     # 0.045 dB is over the 0.03 dB tolerance, and under twice that tolerance
     with pytest.raises(MeasureError):
-        hold.settling(tone(tmp_path / "thd.txt", change_db=change))
+        hold.settling(tone(tmp_path / "thd.txt", change_db=change), hold.TONE_OFF)
 
 
 def test_record_shorter_than_two_windows_fails(tmp_path):
     with pytest.raises(MeasureError):
-        hold.settling(tone(tmp_path / "thd.txt", periods=7))
+        hold.settling(tone(tmp_path / "thd.txt", periods=7), hold.TONE_OFF)
 
 
 def test_bench_prints_every_figure(tmp_path, monkeypatch, capsys):
@@ -209,5 +212,12 @@ def test_bench_with_a_missing_record_fails(tmp_path, monkeypatch, capsys, name):
 
 def test_bench_with_unsettled_mixer_record_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(bench_folder(tmp_path)))
-    tone(tmp_path / "thd_dc.txt", harmonics={2: -47.0}, offset=160e-6, change_db=0.2)
+    tone(tmp_path / "thd_dc.txt", harmonics={2: -47.0}, offset=160e-6, change_db=0.2,
+         stop=hold.MIXER_END)
     assert hold.main() != 0
+
+
+@pytest.mark.parametrize("stop", [hold.TONE_OFF - 0.5e-6, hold.TONE_OFF + 1e-6])
+def test_record_that_does_not_end_with_the_tone_fails(tmp_path, stop):
+    with pytest.raises(MeasureError):
+        hold.settling(tone(tmp_path / "thd.txt", stop=stop), hold.TONE_OFF)
