@@ -84,7 +84,7 @@ element alone gives 1.35, 1.55 and 1.41 for +0.2 V over -0.2 V (static, tt, ss_c
 1.10, 1.05 and 1.22 for 2 us pulses. Its small-signal conductance is 1.8e-7, 1.4e-7 and 2.4e-7 S,
 so GP settles within about 10 us after a step, but its corner with C_bat (0.6 pF at bcs) reaches about 60 kHz at ff_hot, above the 50 kHz the plan allows. A weaker XMH (XMHD 32 um wide, 1.7e-7 S at ff_hot) held GP 7.2 mV low over the tone at ss_cold in the `hold` bench, since the weak halves' own rectification then counts for more against XMH; the halves would have to shrink with it. That is open. These come
 from a scratch deck of the element with its bias diode and the G line fed from ideal sources.
-In the `hold` bench (`signoff sim signoff/volant.toml hold --corner C`, 200 us tone, 300 uA, n = 15)
+In the long-tone bench of that time, `hold` (200 us tone, 300 uA, n = 15; its rows are now taken from the `thd` bench's 110 us tone)
 GP's mean over the last 20 periods of the tone stood -13.7 mV (tt), -39.6 mV (ss_cold) and -6.5 mV (ff_hot) off its
 level before the tone, and now stands +1.9 mV, +0.4 mV and -1.1 mV (ff_hot). The specification's
 large resistor is a cutoff PMOS; XMH is a PMOS in weak inversion at a fixed current density, for

@@ -76,8 +76,9 @@ from a source against IB (static: a DC sweep; pulse: 2 us at +0.2 V, then 2 us a
 read at the end of each). The element is not odd at 0.2 V below its bias: HG must then sit below
 VSS, where XMHT conducts hard and pulls it back, so the current at -0.2 V is 8 to 17 times smaller in
 CCII2. CCII1's QFG swings only 8 mV in operation, and CCII2's swings from -0.18 to +0.13 V. The figure
-that counts is the gate's level under a long tone in the whole macro, the `hold` bench, and
-its figures before and after are under the repairs below.
+that counts is the gate's level under a long tone in the whole macro, the `hold` bench of the
+repairs below (its rows are now taken from the `thd` bench's 110 us tone), and its figures before
+and after are under the repairs below.
 
 ## Repairs after the first circuit
 

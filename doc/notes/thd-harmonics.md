@@ -27,3 +27,15 @@ drifted by 0.30% of the fundamental, since each gate takes a step through its ba
 tone starts and recovers it over tens of microseconds. The record is now the tone's last 4 us
 after 100 us. In the sign-off run of commit 62df7ca THD is then -43.8 (tt), -42.6 (ss_cold) and
 -43.5 dB (ff_hot) over harmonics 2 to 15, and the row is met.
+
+Later the two records of 101 us and the separate long-tone bench (330 us at 5 ns steps) were
+more than CI could run: the thd run at ss_cold passed its 30-minute time-out in the sign-off run
+of bd9e8d6. The thd bench now runs one record for the THD and long-tone rows: a fixed 19 uA
+input (the loop's gain at 1 MHz made up, the fundamental measured in the record and within 0.6 %
+of 300 uA at every corner), 110 whole periods of tone from 30 us and 100 us of quiet after it, at
+steps of at most 5 ns, and a 32 us record with 10 uA of mixer DC whose THD at the tone's 30th us
+was within 0.02 dB of that at its 110th in a longer run at each corner. THD at 5 ns against 2 ns
+steps differs by 0.04 to 0.06 dB (5 ns reading higher), each harmonic to the 15th within 0.5 dB
+(`signoff sim signoff/volant.toml thd --corner C --samples 0`, then the run folder's deck at
+2 ns with ngspice). Each record must also show its THD settled: the last 4 periods within
+0.03 dB of the 4 before.
