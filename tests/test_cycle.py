@@ -101,3 +101,26 @@ def test_garbled_file_fails(tmp_path):
     path.write_text("time i(vload)\n0 1e-6\n1e-9 x\n2e-9 1e-6\n")
     with pytest.raises(MeasureError):
         read(path)
+
+
+@pytest.mark.parametrize("name", ["v(vdd)", "i(vload)", "v(xdut.xanalog.xbias.gp)"])
+def test_each_missing_vector_fails(name):
+    # the supply sets READY's threshold; a default level in its place would hide a lost vector
+    data = record()
+    del data[name]
+    with pytest.raises(MeasureError):
+        cycle.figures(data)
+
+
+def test_steps_settle_against_the_other_period_at_the_same_gain():
+    # n = 0 sits 2 uA lower after the sleep: the step down is taken against that later level
+    # and the rewake against the earlier one, never against a period's own end
+    tau_down, tau_rewake = 0.3e-6, 0.3e-6
+    result, failures = cycle.figures(record(taus=(TAU, tau_down, tau_rewake, 0.1e-6),
+                                            rewake_level=-12e-6))
+    assert failures == []
+    # from -160 to -10 uA, within 3 uA of -12 uA from -15 uA on
+    assert result["step_settle_us"] == pytest.approx(0.3 * np.log(150 / 5), rel=0.02)
+    # from 0 to -12 uA, within 3 uA of -10 uA from -7 uA on
+    assert result["rewake_settle_us"] == pytest.approx(0.3 * np.log(12 / 5), rel=0.02)
+    assert result["rewake_shift_ua"] == pytest.approx(2.0, abs=0.01)

@@ -1,6 +1,8 @@
 import numpy as np
 import pytest
 
+from cases import post_runs
+from measure import post
 from measure.timing import first_rise, mean_over, settle_time
 from measure.wrdata import MeasureError
 
@@ -47,3 +49,64 @@ def test_first_rise_and_its_absence():
     signal = np.where(time > 0.4e-6, 1.2, 0.0)
     assert first_rise(time, signal, 0.6, 0.1e-6) == pytest.approx(0.3e-6, abs=2e-9)
     assert first_rise(time, np.zeros_like(time), 0.6, 0.0) is None
+
+
+# the wake-up figures that measure.post takes from the records of the whole-circuit benches
+
+def wake_record(folder, bench, supply=1.2):
+    """A system or startup record from the known-answer writer, at the given supply."""
+    if bench == "system":
+        known = post_runs.wake(folder, "system.txt", pd_fall=0.5e-6, settle_end=post.SYSTEM_SETTLE_END,
+                               active=post.SYSTEM_ACTIVE, settle_after=1.2e-6, ready_after=2.5e-6,
+                               tone_start=post.SYSTEM_ACTIVE[1])
+    else:
+        known = post_runs.wake(folder, "startup.txt", pd_fall=3e-6, settle_end=post.STARTUP_SETTLE_END,
+                               active=post.STARTUP_ACTIVE, settle_after=0.9e-6, ready_after=2.5e-6)
+    record = folder / f"{bench}.txt"
+    if supply != 1.2:
+        # PD, READY and the supply itself at the other level
+        lines = record.read_text().splitlines()
+        names = lines[0].split()
+        scaled = [names.index(name) for name in ("v(pd)", "v(ready)", "v(vdd)")]
+        rows = []
+        for line in lines[1:]:
+            fields = line.split()
+            for index in scaled:
+                fields[index] = f"{float(fields[index]) * supply / 1.2:.7e}"
+            rows.append(" ".join(fields))
+        record.write_text("\n".join([lines[0]] + rows) + "\n")
+    return known
+
+
+def drop_column(path, name):
+    lines = path.read_text().splitlines()
+    index = lines[0].split().index(name)
+    path.write_text("\n".join(" ".join(field for column, field in enumerate(line.split())
+                                       if column != index) for line in lines) + "\n")
+
+
+def wake_run(bench, folder, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    code = post.main([bench])
+    out = capsys.readouterr().out
+    figures = dict(line.split(" = ") for line in out.splitlines() if not line.startswith("#"))
+    return code, {name: float(value) for name, value in figures.items()}
+
+
+@pytest.mark.parametrize("bench", ["system", "startup"])
+def test_wake_without_the_supply_vector_fails(bench, tmp_path, monkeypatch, capsys):
+    # READY's threshold is half the supply read from the record, never a default level
+    wake_record(tmp_path, bench)
+    drop_column(tmp_path / f"{bench}.txt", "v(vdd)")
+    code, figures = wake_run(bench, tmp_path, monkeypatch, capsys)
+    assert code != 0
+    assert "settle_us" not in figures and "ready_us" not in figures
+
+
+@pytest.mark.parametrize("bench", ["system", "startup"])
+def test_wake_at_the_slow_corner_supply(bench, tmp_path, monkeypatch, capsys):
+    known = wake_record(tmp_path, bench, supply=1.14)
+    code, figures = wake_run(bench, tmp_path, monkeypatch, capsys)
+    assert code == 0
+    assert figures["ready_us"] == pytest.approx(known["ready_us"], abs=0.01)
+    assert figures["settle_us"] == pytest.approx(known["settle_us"], abs=0.01)
