@@ -6,10 +6,12 @@ volant-conveyor system: wake-up by the sequencer with 10 uA drawn from IIN, then
 .param n=15 vr={vdd} idc=-10u amp=18.75u
 
 Iin mid iin sin({idc} {amp} 1meg 12.5u)
-* PD falls at 0.5 us; CLK runs 160 cycles, past READY, then rests low: after READY the
-* sequencer is static, and the edges of a gate-level clock would only slow the run
+* PD falls at 0.5 us. CLK runs only while the sequencer counts: from one cycle before PD falls
+* to five cycles past READY, which comes at the 125th edge (2.467 us after PD falls at every
+* corner), then it rests low. The sequencer is static after READY, and each cycle of the
+* gate-level clock costs the run about 80 time points
 Vpd pd_src 0 pwl(0 {vdd} 0.5u {vdd} 0.5002u 0)
-Xclk clk_src clock_burst start=7n cycles=160
+Xclk clk_src clock_burst start=0.487u cycles=130
 Xdut vdd 0 vddo iref iin iout vr g0 g1 g2 g3 pd clk ready volant
 
 .control
@@ -28,7 +30,8 @@ option numdgt=15
 alterparam tramp = 0.2u
 reset
 save i(vload) v(pd) v(ready) v(vdd) $qfg_nodes
-tran 1n 17.5u 0 3n
+* steps of 6 ns at most where the clock rests: the tone's spectrum needs 8.3 ns at most
+tran 1n 17.5u 0 6n
 wrdata system.txt i(vload) v(pd) v(ready) v(vdd) $qfg_nodes
 .endc
 .end
