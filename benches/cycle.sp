@@ -11,12 +11,13 @@ Iin mid iin dc {idc}
 * through at every corner; from n = 0 the supply ramp stopped at ss_cold ("timestep too small").
 Vpd pd_src 0 pwl(0 {vdd} 0.5u {vdd} 0.5002u 0 7.5u 0 7.5002u {vdd} 9u {vdd} 9.0002u 0)
 
-* CLK runs 140 cycles after each event, past READY, and rests low in between: the sequencer is
-* static after READY, and a gate-level clock would only slow the run
-Xclk1 clk1 clock_burst start=0.507u cycles=140
-Xclk2 clk2 clock_burst start=4.007u cycles=140
-Xclk3 clk3 clock_burst start=9.007u cycles=140
-Xclk4 clk4 clock_burst start=12.507u cycles=140
+* CLK runs from one cycle before each event to five cycles past its READY and rests low in
+* between: the sequencer is static after READY. READY comes at the 125th edge after a fall of PD
+* and at the 126th after a gain step, which the synchroniser takes one edge longer to see
+Xclk1 clk1 clock_burst start=0.487u cycles=130
+Xclk2 clk2 clock_burst start=3.987u cycles=131
+Xclk3 clk3 clock_burst start=8.987u cycles=130
+Xclk4 clk4 clock_burst start=12.487u cycles=131
 Bclk clk_src 0 v = v(clk1) + v(clk2) + v(clk3) + v(clk4)
 Xdut vdd 0 vddo iref iin iout vr g0 g1 g2 g3 pd clk ready volant
 * the supply's level for the gain pulse
@@ -47,7 +48,7 @@ alter @vg1[pulse] = g_pulse
 alter @vg2[pulse] = g_pulse
 alter @vg3[pulse] = g_pulse
 save i(vload) v(pd) v(ready) v(vdd) v(g3) $qfg_nodes
-tran 1n 16u 0 3n
+tran 1n 16u 0 6n
 wrdata cycle.txt i(vload) v(pd) v(ready) v(vdd) v(g3) $qfg_nodes
 .endc
 .end
