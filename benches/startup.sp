@@ -6,9 +6,10 @@ volant-conveyor startup: supplies from 0 V with PD high, then PD falls, n = 15, 
 
 Iin mid iin dc {idc}
 * supplies ramp over 2 us; PD, driven from the bench supply, is high throughout and falls at
-* 3 us; CLK runs from 2.5 us for 175 cycles, past READY (in sleep the pin gate stops it anyway)
+* 3 us. CLK runs from one cycle before PD falls to five cycles past READY, then rests low, as in
+* the system bench
 Vpd pd_src 0 pwl(0 0 2u {vdd} 3u {vdd} 3.0002u 0)
-Xclk clk_src clock_burst start=2.507u cycles=175
+Xclk clk_src clock_burst start=2.987u cycles=130
 Xdut vdd 0 vddo iref iin iout vr g0 g1 g2 g3 pd clk ready volant
 
 .control
@@ -24,7 +25,7 @@ option numdgt=15
 alterparam tramp = 2u
 reset
 save i(vload) v(pd) v(ready) v(vdd) $qfg_nodes
-tran 1n 12u 0 3n
+tran 1n 12u 0 6n
 wrdata startup.txt i(vload) v(pd) v(ready) v(vdd) $qfg_nodes
 .endc
 .end
