@@ -5,10 +5,11 @@ volant-conveyor supply: asleep with CLK running, then idle and awake, n = 15, VR
 .param n=15 vr={vdd}
 
 Iin mid iin dc 0
-* asleep to 2 us with CLK running and the reference current still forced into IREF, then
-* awake and idle with CLK running after READY
+* asleep to 2 us with the reference current still forced into IREF, then awake and idle. CLK
+* runs from 1.4 us, ahead of the sleep window, to the end, past READY, so that both windows
+* take the power of a running clock; before it the macro sleeps with CLK low
 Vpd pd_src 0 pwl(0 {vdd} 2u {vdd} 2.0002u 0)
-Xclk clk_src clock_burst start=7n
+Xclk clk_src clock_burst start=1.407u
 Xdut vdd 0 vddo iref iin iout vr g0 g1 g2 g3 pd clk ready volant
 
 .control
@@ -21,7 +22,7 @@ option numdgt=7
 alterparam tramp = 0.2u
 reset
 save i(vdd) i(vddo) v(iref) v(vdd) v(ready)
-tran 1n 5u 0 3n
+tran 1n 5u 0 6n
 meas tran sleep_vdd avg i(vdd) from=1.5u to=2u
 meas tran sleep_vddo avg i(vddo) from=1.5u to=2u
 meas tran iref_peak max v(iref) from=0.3u to=2u
