@@ -26,3 +26,26 @@ figures agree to three or four digits (settle_us 1.0624 against 1.0621, tone_err
 against 0.1523, qfg_ready_error_mv 65.3 against 65.0). The small-signal decks keep the default
 solver, since KLU breaks `.noise` in this ngspice. The gain deck with KLU at ss_cold took 152 s
 against 104 s in that sign-off run, on a machine more loaded, so KLU was not taken there.
+
+Seen later, with the core's extraction in the macro: a whole-circuit run still costs about 3 s of
+CPU for each clock cycle while the sequencer counts, and each counted interval is 125 cycles, so
+the cycle bench's four intervals took 1,561 to 1,607 s of CPU a corner on a loaded machine
+(`signoff sim signoff/volant.toml cycle --corner tt,ss_cold,ff_hot --samples 0`), over the 15
+minutes of one core that a single CI run may take. `rusage all` over the first microsecond of
+the system deck at ss_cold: 86 of 94 s of the transient in loading the devices, 4 s in
+factoring, 9,989 iterations for 2,078 points. 984 of the 1,305 compact-model devices are the
+sequencer's kit transistors, evaluated at every iteration whether they switch or not. Fewer
+breakpoints after the edges, itl4 = 30, a looser reltol and a slower clock edge at the source
+did not cut the iterations or stopped the run (the clock burst's comments).
+
+Tried and not kept: the trapezoidal rule (`.options method=trap` after the configuration's gear).
+On copies of the system run folders (the deck as signoff writes it, method changed, run with
+ngspice) the run took 391, 409 and 351 s at tt, ss_cold and ff_hot against 453, 478 and 431 s
+with gear, and every figure agreed (settle_us within 2.5 ns, tone_error_db within 0.0005 dB). But
+the cycle deck, whose start is the same, stopped at ss_cold 0.106 us into the supply ramp
+("timestep too small" at IREF), so trap is not robust enough for CI at 15 % less time.
+
+Open: the cycle bench needs four intervals, since each settling is judged against another period
+at the same gain, and its single run stays over the 15-minute mark (signoff/pending,
+ci_run_time). A sequencer with fewer flops, or the whole-circuit benches' device evaluations cut
+otherwise, is the repair not built yet.
