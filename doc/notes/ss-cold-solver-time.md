@@ -49,3 +49,16 @@ Open: the cycle bench needs four intervals, since each settling is judged agains
 at the same gain, and its single run stays over the 15-minute mark (signoff/pending,
 ci_run_time). A sequencer with fewer flops, or the whole-circuit benches' device evaluations cut
 otherwise, is the repair not built yet.
+
+Seen in the local .ci/run of c509a7e, after the merged extraction gained its coupling devices'
+junction areas: the system run at ss_cold stopped 0.104 us into its 0.2 us supply ramp
+("timestep too small" at IREF), as the buffered PD passed about 0.59 V and the sleep shunts
+switched; with a 0.3 us ramp it stopped at the same supply level, and a reference current held
+off until the supplies were up did not help either. The cycle deck, whose start is the same,
+ran through in that run. Cause not found beyond that switching point.
+
+Fix: the system deck sets gmin to 1e-11 S, ten times ngspice's default, which lets the ramp
+through at ss_cold. `signoff sim signoff/volant.toml system --corner tt,ss_cold,ff_hot
+--samples 0` then gave settle_us 1.0334 / 1.0319 us at ss_cold / ff_hot against 1.0334 / 1.0319
+before the extraction's change, tone_error_db 0.1205 / 0.1598 against 0.1199 / 0.1597, and
+qfg_ready_error_mv 1.065 / 3.284 against 1.028 / 3.283.
