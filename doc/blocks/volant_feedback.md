@@ -130,7 +130,7 @@ The bandwidth ratio was set at n = 0 by a zero of CCII2's own current transfer, 
 | RC4, body effect with the well at REF | measured, not built: the network alone gives HD2 of -50.0, -48.0 and -46.6 dB at VR top with the wells on REF, and 16 to 21 dB worse with the wells following X2 (section "Well bootstrap") |
 | RC5, sink out of saturation at ss_cold | repaired: servoed replica, sink V_DS 0.41 V at every corner |
 | RC6, gate node slew and wake-up | CG stays 12 pF; the 30 uA boost settles V_G within 0.05 % 0.7 us after PD falls (block deck); V_G sleeps at about 4 mV with REF held; `system` settle_us 0.833 (tt) and 1.063 us (ss_cold); qfg_ready_error_mv 66.1 at ss_cold against 65 before, when it was CCII2's gate; the post does not name the gate, so this one is not traced; not run at ff_hot |
-| RC7, one tuning range | R2 ratio 1.68 to 1.72, n = 15 bandwidth ratio 0.63 to 0.72; this is less than the plan's goal of a half, chosen for the gain error at 0 V and for I_max |
+| RC7, one tuning range | R2 ratio 1.68 to 1.72, n = 15 bandwidth ratio 0.63 to 0.72 on the schematic (0.58 to 0.68 on the extracted core in the local CI run of c509a7e); this is less than the plan's goal of a half, chosen for the gain error at 0 V and for I_max |
 | RC8, CCII2's margin at n = 0 | loop bench rerun: pm_ccii2_deg 67.2 to 83.9 deg; 59.2 deg at n = 0 with VR low (tt and ff_hot) |
 
 ## Well bootstrap (RC4)
