@@ -2,10 +2,6 @@ volant-conveyor system: wake-up by the sequencer with 10 uA drawn from IIN, then
 .include $ROOT/ip/volant.spice
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/sequencer_clock.inc
-* At ss_cold the supply ramp stopped at 0.59 V of supply, where the sleep shunts switch ("timestep
-* too small" at IREF, the note "Whole-circuit transients slow at ss_cold"); ten times ngspice's
-* default minimum conductance across each junction (1e-11 S) lets the run through there
-.options gmin=1e-11
 * 300 uA at the output is 18.75 uA at the input; the tone starts once the active point is taken
 .param n=15 vr={vdd} idc=-10u amp=18.75u
 

@@ -48,70 +48,79 @@ units and the bandwidth follows their common gate voltage.
 ## Results
 
 The table holds every row of the specification and the project's own rows, each figure from
-the schematic at the corner named, worst of the mismatch samples where a row has them. The core
-(CCII2 with the feedback network) is drawn, DRC-clean and LVS-matched in its own configuration,
-but the rows below do not simulate its extraction yet. The repaired circuit holds each
-quasi-floating gate with a PMOS whose well and gate follow the mean of its ends, so its current
-is far less one-sided than the first circuit's stacks (4 to 7 times more one way than the other at
-0.2 V in CCII2, against 110 to 525 times) and the class AB stage keeps its quiescent under a long
-tone, and THD over every harmonic to the fifteenth is met at
-every corner. What is not met yet stands in `signoff/pending` with its reason; the main misses are
-the bandwidth ratio over the gain codes, the gain error under mismatch, and CCII2's
-quasi-floating gate after a wake-up at ss_cold, which leaves the output drifting by about 1 uA
-over the next microseconds, so the wake-up rows give no figure there. The Verilog-A model, the
-sequencer's flow and the planted faults are not built yet.
+the local `.ci/run` of 6c3d8ed (a clean clone, an empty HOME), worst of the mismatch samples where
+a row has them and worst of the two ends of the temperature range, with its temperature, where a
+row runs at both. Every bench but the sequencer's simulates the macro with its drawn core (CCII2
+with the feedback network) from the core's extraction and the other blocks on their schematics;
+signoff's own status words call that netlist "the schematic", and the View column names the
+extraction. The core is drawn, DRC-clean and LVS-matched in its own configuration.
 
-Figures and statuses from signoff's table of the local .ci/run of 2026-12-24 on commit 62df7ca; the worst sample at each corner where a row has mismatch samples.
+What is not met stands in `signoff/pending` with its figures and reason. The run ended SIGNOFF
+FAIL: the whole-circuit system and cycle runs stopped at tt and ss_cold ("timestep too small" at
+IREF, where the sleep shunts or the clamps switch), so the wake-up, function and cycle rows have
+no value there; in the run of c509a7e the cycle run went through at every corner and the system
+run stopped at ss_cold alone. Which runs stop
+changes from one clean build to the next, since Magic's extraction of the same drawing is not
+the same from build to build; the cause is not found (whole_circuit_stops). On the extraction
+the misses are: the bandwidth at slow silicon, 85 C (R2 follows mobility); the phase margin of
+CCII1 with VR low at fast silicon, -40 C; the gain error under mismatch (one sample near 0.5 dB);
+THD at ff_hot, -39.79 dB, from odd harmonics up to the 15th (-40.51 and -40.25 dB at tt and
+ss_cold; the schematic gave -42.6 to -43.8, and the drawing's load on CCII2's holding element
+takes the difference); and CCII2's gate held over a long tone at tt and ff_hot. The bandwidth
+ratio is met (1.66 to 1.72). The Verilog-A model, the sequencer's flow and the planted faults
+are not built yet.
+
+Figures and statuses from signoff's table of the local .ci/run of 6c3d8ed on 2026-12-24 (a clean clone, an empty HOME); the worst sample at each corner where a row has mismatch samples, and the worst of the temperature ends, with its temperature, where a row runs at both.
 
 | Row | Limit | tt | ss_cold | ff_hot | View | Status |
 |---|---|---|---|---|---|---|
-| bandwidth | at least 10 MHz | 13.01 | 11.57 | 15.34 | schematic | met on the schematic |
-| bandwidth_ratio | at most 1.8 | 2.501 | 2.627 | 2.28 | schematic | missed on the schematic |
-| gain_error | at most 0.4 dB | 0.1582 | 0.1068 | 0.2064 | schematic | met on the schematic |
-| gain_error_mismatch | at most 0.4 dB | 0.4604 | 0.5488 | 0.4446 | schematic | missed on the schematic |
-| thd | at most -40 dB | -43.8 | -42.58 | -43.54 | schematic | met on the schematic |
-| output_quiescent | at most 30 uA | 22.9 | 17.83 | 28.03 | schematic | met on the schematic |
+| bandwidth | at least 10 MHz | 11.42 (85 C) | 8.854 (85 C) | 15.06 (85 C) | extraction of volant_core, other blocks schematic | missed on the schematic |
+| bandwidth_ratio | at most 1.8 | 1.661 | 1.685 | 1.716 | extraction of volant_core, other blocks schematic | met on the schematic |
+| gain_error | at most 0.4 dB | 0.1593 | 0.108 | 0.2079 | extraction of volant_core, other blocks schematic | met on the schematic |
+| gain_error_mismatch | at most 0.4 dB | no value | no value | no value | none | not measured |
+| thd | at most -40 dB | -40.51 | -40.25 | -39.79 | extraction of volant_core, other blocks schematic | missed on the schematic |
+| output_quiescent | at most 30 uA | 23.17 | 18 | 28.44 | extraction of volant_core, other blocks schematic | met on the schematic |
 | wake | at most 3 us | no value | no value | no value | none | not measured |
-| sleep_current | at most 2 uA |  |  | 1.245 | schematic | met on the schematic |
-| active_power | at most 0.9 mW | 0.7006 |  |  | schematic | met on the schematic |
-| function_typical | at most 0.4 dB | 0.1272 |  |  | schematic | met on the schematic |
+| sleep_current | at most 2 uA |  |  | 1.521 | extraction of volant_core, other blocks schematic | met on the schematic |
+| active_power | at most 0.9 mW | 0.8183 |  |  | extraction of volant_core, other blocks schematic | met on the schematic |
+| function_typical | at most 0.4 dB | no value |  |  | none | not measured |
 | function | at most 0.4 dB | no value | no value | no value | none | not measured |
-| startup | at most 3 us | no value | no value | no value | none | not measured |
-| phase_margin_outer | at least 45 deg | 51.89 | 47.81 | 53.65 | schematic | met on the schematic |
-| phase_margin_ccii1 | at least 45 deg | 51.6 | 51.98 | 48.74 | schematic | met on the schematic |
-| phase_margin_ccii2 | at least 45 deg | 67.47 | 83.76 | 60.83 | schematic | met on the schematic |
-| phase_margin_reference | at least 45 deg | 71.43 | 78.42 | 66.81 | schematic | met on the schematic |
+| startup | at most 3 us | 1.033 | 1.033 | 1.032 | extraction of volant_core, other blocks schematic | met on the schematic |
+| phase_margin_outer | at least 45 deg | 50.7 (-40 C) | 49.08 (-40 C) | 51.33 (-40 C) | extraction of volant_core, other blocks schematic | met on the schematic |
+| phase_margin_ccii1 | at least 45 deg | 53.1 (-40 C) | 58.99 (-40 C) | 46.32 (-40 C) | extraction of volant_core, other blocks schematic | met on the schematic |
+| phase_margin_ccii2 | at least 45 deg | 58 (85 C) | 65.14 (85 C) | 51.89 (-40 C) | extraction of volant_core, other blocks schematic | met on the schematic |
+| phase_margin_reference | at least 45 deg | 62.84 (85 C) | 62.42 (85 C) | 63.07 (85 C) | extraction of volant_core, other blocks schematic | met on the schematic |
 | model_agreement | at most 10 % | no value | no value | no value | none | not measured |
 | sequencer_bench | at most 0 | 0 |  |  | configured | met |
 | flow_setup_slack | at least 0 ns | no value |  |  | none | not measured |
 | flow_hold_slack | at least 0 ns | no value |  |  | none | not measured |
 | flow_violations | at most 0 | no value |  |  | none | not measured |
-| output_noise | at most 10 pA/rtHz | 112.3 | 101.9 | 122 | schematic | missed on the schematic (stretch) |
+| output_noise | at most 10 pA/rtHz | 111.9 | 101.4 | 121.6 | extraction of volant_core, other blocks schematic | missed on the schematic (stretch) |
 | dynamic_range | at least 75 dB | no value | no value | no value | none | not measured (stretch) |
-| qfg_at_operating_point | at most 5 mV | 1.288 | 0.6234 | 3.264 | schematic | met on the schematic |
+| qfg_at_operating_point | at most 5 mV | 1.214 | 0.6047 | 3.054 | extraction of volant_core, other blocks schematic | met on the schematic |
 | qfg_at_ready | at most 10 mV | no value | no value | no value | none | not measured |
-| qfg_at_ready_startup | at most 10 mV | no value | no value | no value | none | not measured |
-| iref_in_sleep | at least 0 mV | 1197 | 1137 | 1257 | schematic | met on the schematic |
-| ready_before_active_window | at least 1 | 1 | 1 | 1 | schematic | met on the schematic |
-| phase_margin_vr_low | at least 45 deg | 48.47 | 49.06 | 45.44 | schematic | met on the schematic |
-| phase_margin_ccii2_clamped | at least 45 deg | 90.9 | 91.63 | 86.43 | schematic | met on the schematic |
+| qfg_at_ready_startup | at most 10 mV | 1.403 | 0.985 | 3.091 | extraction of volant_core, other blocks schematic | met on the schematic |
+| iref_in_sleep | at least 0 mV | 1197 | 1137 | 1257 | extraction of volant_core, other blocks schematic | met on the schematic |
+| ready_before_active_window | at least 1 | 1 | 1 | 1 | extraction of volant_core, other blocks schematic | met on the schematic |
+| phase_margin_vr_low | at least 45 deg | 50.21 (-40 C) | 56.3 (-40 C) | 43.21 (-40 C) | extraction of volant_core, other blocks schematic | missed on the schematic |
+| phase_margin_ccii2_clamped | at least 45 deg | 63.62 (85 C) | 69.61 (85 C) | 57.57 (-40 C) | extraction of volant_core, other blocks schematic | met on the schematic |
 | gain_step | at most 3 us | no value | no value | no value | none | not measured |
 | rewake | at most 3 us | no value | no value | no value | none | not measured |
 | rewake_level | at most 1 uA | no value | no value | no value | none | not measured |
 | qfg_at_ready_cycle | at most 10 mV | no value | no value | no value | none | not measured |
-| thd_with_mixer_dc | at most -40 dB | -44.63 | -43.79 | -46.69 | schematic | met on the schematic |
-| second_state_broken | at most 50 mV | 1.462 | 2.97 | 0.704 | schematic | met on the schematic |
-| hold_thd | at most -40 dB | -43.8 | -42.6 | -43.52 | schematic | met on the schematic |
-| hold_quiescent | at most 30 uA | 23.54 | 18.62 | 28.3 | schematic | met on the schematic |
-| hold_quiescent_change | -2 to 2 uA | 0.6431 | 0.7877 | 0.2496 | schematic | met on the schematic |
-| hold_gate_level | at most 3 mV | 2.206 | 2.286 | 1.048 | schematic | met on the schematic |
+| thd_with_mixer_dc | at most -40 dB | -44.28 | -42.59 | -46.83 | extraction of volant_core, other blocks schematic | met on the schematic |
+| second_state_broken | at most 50 mV | 1.488 | 2.982 | 0.6575 | extraction of volant_core, other blocks schematic | met on the schematic |
+| hold_thd | at most -40 dB | -40.51 | -40.25 | -39.79 | extraction of volant_core, other blocks schematic | missed on the schematic |
+| hold_quiescent | at most 30 uA | 23.29 | 18.43 | 28.2 | extraction of volant_core, other blocks schematic | met on the schematic |
+| hold_quiescent_change | -2 to 2 uA | 0.1221 | 0.4376 | -0.2315 | extraction of volant_core, other blocks schematic | met on the schematic |
+| hold_gate_level | at most 3 mV | 4.191 | 1.002 | 7.542 | extraction of volant_core, other blocks schematic | missed on the schematic |
 
-The table is generated by `doc/results.py` from the run named in its first line. A row whose
-bench gave no figures at one corner has no value at any corner in signoff's records; the figures
-of the other corners are in the row's reason in `signoff/pending`. The drawn core's own
-configuration, in the same run, ended SIGNOFF PASS: DRC and LVS clean (154 devices, 21 ports),
-86,465 um2, the units' gate coupling 0.6058 to 0.6062 against 0.602 to 0.618, and its gates
-within 3.09 mV of their bias at the operating point (ff_hot worst).
+The table is generated by `doc/results.py` from the run named in its first line. A row with a
+run that gave no figures has no value at any corner in signoff's records; the figures of its
+other runs are in the row's reason in `signoff/pending`. The drawn core's own
+configuration, in the same run, ended SIGNOFF PASS: DRC and LVS clean (161 devices and 21 ports match),
+96,258 um2, the units' gate coupling 0.6058 to 0.6062 against 0.602 to 0.618, and its gates within
+3.09 mV of their bias at the operating point (ff_hot worst).
 
 ## Pins
 
@@ -122,7 +131,7 @@ within 3.09 mV of their bias at the operating point (ff_hot worst).
 | IREF | input | 10 uA into the pin | bias reference; shunted to VSS in sleep, so the pin stays low |
 | IIN | input | at REF (0.55 VDD) | mixer current. DC is drawn out of the pin, 0 to 10 uA; the AC peak may add so that (1 + n)(DC + peak) stays within 460 uA, for example 10 uA DC with 18.75 uA peak at n = 15. Parked on VSS in sleep |
 | IOUT | output | VDD/2 +- 230 mV | (1 + n) times the current into IIN, into the pin; it sources the amplified mixer DC |
-| VR | input | 0 V to VDD | bandwidth tuning, compared with 0.3 V from the bias; R2 at 0 V is 1.7 times R2 at the top, so the n = 15 bandwidth falls to 0.63 to 0.72 of its top value. Below VDD each unit carries less before it leaves triode (about 30 uA at 0 V by a square-law estimate, not simulated), so at the bottom of VR the full 300 uA output peak at n = 15 holds with at most about 11 uA of mixer DC |
+| VR | input | 0 V to VDD | bandwidth tuning, compared with 0.3 V from the bias; R2 at 0 V is 1.7 times R2 at the top, so the n = 15 bandwidth falls to 0.58 to 0.68 of its top value on the extracted core (bw_tuning of the `gain` bench in 6c3d8ed). Below VDD each unit carries less before it leaves triode (about 30 uA at 0 V by a square-law estimate, not simulated), so at the bottom of VR the full 300 uA output peak at n = 15 holds with at most about 11 uA of mixer DC |
 | G[3:0] | input | CMOS | gain code, n = binary value; a change while awake repeats the wake-up clamp and clears READY |
 | PD | input | CMOS, asynchronous | 1 = sleep |
 | CLK | input | 50 MHz | sequencer clock; may run in sleep, where it is gated at the pin |
@@ -138,6 +147,16 @@ The machine needs ngspice, Yosys (with read_slang), Icarus Verilog, KLayout, Mag
 python3 -m pip install -r requirements.txt
 make check
 ```
+
+CI's time, from `/usr/bin/time -v` around `.ci/run` on a clean clone with an empty HOME, on this
+machine's 8 cores with no other run sharing them: the run of 6c3d8ed took 41 min 46 s of wall
+time and 160 CPU-minutes (user 9,557 s, system 42 s), with the system and cycle runs at tt and
+ss_cold cut short by their stops; the run of c509a7e, complete but for the system run at ss_cold,
+took 38 min 57 s and 188 CPU-minutes. No bench raises signoff's default time-out of 30 minutes.
+One run is over the 15 minutes of one core that a single run may take: the cycle bench, about
+1,450 to 1,570 s of CPU a corner (ci_run_time in `signoff/pending`); every other run took under
+9 CPU-minutes, the gain bench's 63 runs about 7 minutes of the whole machine.
+
 
 The specification names numpy and scipy for the measurements; they import numpy alone, so
 requirements.txt installs numpy (and pytest for the tests) and not scipy.

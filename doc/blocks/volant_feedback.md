@@ -123,7 +123,7 @@ The bandwidth ratio was set at n = 0 by a zero of CCII2's own current transfer, 
 | Finding | Answer here |
 |---|---|
 | FC5, VR steered against REF | repaired: bias-derived level, degenerated pair, floor; tuning ratio 1.68 to 1.72 at every corner; sink V_DS about 0.41 V |
-| FC4, bandwidth ratio | repaired in CCII2: the Miller capacitor returns to a follower of X; 1.52 to 1.57 on the schematic, 1.81 to 1.90 on the extraction (open there) |
+| FC4, bandwidth ratio | repaired in CCII2: the Miller capacitor returns to a follower of X; 1.52 to 1.57 on the schematic; on the extraction 1.81 to 1.90 at first, and 1.66 to 1.72 (met) in the local CI run of c509a7e once the merged extraction gave the coupling devices their own junction areas |
 | RC1, gain error scales with R2 / Z_T0 | answered in part: R2 is not doubled, RT doubled; Z1's own output resistance (estimated at about 0.8 Mohm at tt from the change of the error with RT) is CCII1's and not raised |
 | RC2, Cc from the worst crossing | Cc stays 5 pF with R2 unchanged; the n = 15 bandwidth at ss_cold is 11.24 MHz; ss_hot was not run |
 | RC3, I_max halves with R2 doubled | answered: R2 stays near 2.9 kohm; I_max about 80 uA at VR top and 30 uA at VR = 0 V against 18.75 uA (38.75 uA with the mixer DC) |

@@ -1,4 +1,4 @@
-# Wider n = 0 bandwidth on the extracted core (open)
+# Wider n = 0 bandwidth on the extracted core
 
 Seen: with the extracted core in place of the schematic one (decks of `signoff sim
 signoff/volant.toml` with the extracted core substituted, run with ngspice outside sign-off), the `gain` bench gave a bandwidth ratio of 3.62 at tt and 3.39
@@ -20,3 +20,10 @@ CCII2's Miller capacitor on a follower of X the `gain` bench gives n = 0 at 23.9
 (ss_cold) and 28.6 MHz (ff_hot) on the extraction against 17.1, 15.9 and 20.8 MHz on the
 schematic, and a bandwidth ratio of 1.86, 1.81 and 1.90 against 1.52 to 1.57. The row stays open
 on the extraction (signoff/pending).
+
+Later still: the merge of the extracted fingers had given the first coupling finger of X2_N the
+net's whole Metal1 area and perimeter as its source junction, about 204 um2 and 2,437 um of
+junction to REF that the drawing does not have (the core's layout document). With both ends of
+each such finger given its own diffusion strip, the local CI run of c509a7e gives n = 0 at 21.4
+(tt), 19.4 (ss_cold) and 25.8 MHz (ff_hot), n = 15 at 12.9, 11.5 and 15.0 MHz, and a bandwidth
+ratio of 1.661, 1.686 and 1.717 against 1.8: the row is met on the extraction.

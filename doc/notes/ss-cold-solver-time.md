@@ -57,8 +57,19 @@ switched; with a 0.3 us ramp it stopped at the same supply level, and a referenc
 off until the supplies were up did not help either. The cycle deck, whose start is the same,
 ran through in that run. Cause not found beyond that switching point.
 
-Fix: the system deck sets gmin to 1e-11 S, ten times ngspice's default, which lets the ramp
-through at ss_cold. `signoff sim signoff/volant.toml system --corner tt,ss_cold,ff_hot
---samples 0` then gave settle_us 1.0334 / 1.0319 us at ss_cold / ff_hot against 1.0334 / 1.0319
-before the extraction's change, tone_error_db 0.1205 / 0.1598 against 0.1199 / 0.1597, and
-qfg_ready_error_mv 1.065 / 3.284 against 1.028 / 3.283.
+Tried and not kept: gmin at 1e-11 S, ten times ngspice's default, in the system deck. It let
+the ramp through at ss_cold in `signoff sim signoff/volant.toml system --corner
+tt,ss_cold,ff_hot --samples 0` (settle_us 1.0334 / 1.0319 us at ss_cold / ff_hot, as before), but
+in the local .ci/run of 6c3d8ed the same deck stopped at tt (0.080 us, IREF) and at ss_cold
+(0.104 us, IREF), and the cycle deck, unchanged since the run of c509a7e in which it ran through
+at every corner, stopped at tt at the gain step (4.0003 us, IREF, as in the run of a820eab) and
+at ss_cold in the ramp (0.104 us).
+
+The stops come and go between clean builds. Magic's extraction of the drawn core is not the
+same from one clean build to the next: the merged netlists of two builds of the same commit's
+drawing differ in 806 lines, all capacitors (Cw18 from CLAMP to CCII2's bulk node 3.78e-17 F in
+one, 4.36e-17 F in the other). The GDS files differ in 6,844 bytes, which were not traced to
+geometry or to the cells' time stamps. So the whole-circuit runs stand near a point where
+Newton's method fails at IREF when the sleep shunts or the clamps switch, and a small change of
+the extracted load decides whether a run gets through. Cause not found; open in signoff/pending
+(whole_circuit_stops).
