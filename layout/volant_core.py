@@ -512,9 +512,11 @@ for key, device in devices.items():
 
 # trunks: every port, every net that leaves its row, every capacitor plate
 
+# in name order: a set's order changes from one Python run to the next (string hashing), and
+# with it the order of the trunks, so the drawing and its extraction differed between builds
 seen = {}
 for number, row in enumerate(rows):
-    for net in row.nets():
+    for net in sorted(row.nets()):
         seen.setdefault(net, set()).add(number)
 for cap in caps:
     for net in cap.device["nets"][:2]:
