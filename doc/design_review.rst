@@ -59,7 +59,7 @@ First review
      - Unit gates follow X2 through their own coupling devices (0.61 of the swing, which also
        cancels the body-effect term); DC through a resistor from V_G.
      - ``thd`` over harmonics 2 to 15: -40.51 (tt), -40.25 (ss_cold), -39.79 dB (ff_hot),
-       missed at ff_hot (signoff/pending) (-39.73 / -39.55 / -38.64 dB in the run of c509a7e, whose build of the same drawing extracted other small capacitors: the note "Whole-circuit transients slow at ss_cold"); hd2_db -48.2, -46.2 and -43.5 dB.
+       missed at ff_hot (signoff/pending) (-39.73 / -39.55 / -38.64 dB in the run of c509a7e, whose build drew the upper-metal trunks in another order: the note "Drawing of the core not the same from one build to the next"; see also the note "Whole-circuit transients slow at ss_cold"); hd2_db -48.2, -46.2 and -43.5 dB.
    * - DR6
      - CCII2's follower too slow for 250 ohm with 150 uA.
      - major
@@ -168,7 +168,7 @@ the fix taken and the bench that now shows it.
        clamp on that gate holds it during wake-up.
      - ``thd``'s 110 us tone (the project's rows hold_thd, hold_quiescent, hold_quiescent_change
        and hold_gate_level): THD -40.51 (tt), -40.25 (ss_cold), -39.79 dB (ff_hot) over harmonics 2 to 15
-       at the end of the tone, missed at ff_hot (-39.73 / -39.55 / -38.64 dB in the run of c509a7e, whose build of the same drawing extracted other small capacitors: the note "Whole-circuit transients slow at ss_cold"); gates held within 4.19, 1 and 7.54 mV of their level
+       at the end of the tone, missed at ff_hot (-39.73 / -39.55 / -38.64 dB in the run of c509a7e, whose build drew the upper-metal trunks in another order: the note "Drawing of the core not the same from one build to the next"; see also the note "Whole-circuit transients slow at ss_cold"); gates held within 4.19, 1 and 7.54 mV of their level
        before it, missed at tt and ff_hot (signoff/pending); quiescent after the tone 23.29,
        18.43 and 28.2 uA, 0.12, 0.44 and -0.23 uA from before, met. On the
        schematic, in the run of 62df7ca, THD was -43.8 to -42.6 dB and the gates within 2.3 mV: the

@@ -60,8 +60,9 @@ FAIL: the whole-circuit system and cycle runs stopped at tt and ss_cold ("timest
 IREF, where the sleep shunts or the clamps switch), so the wake-up, function and cycle rows have
 no value there; in the run of c509a7e the cycle run went through at every corner and the system
 run stopped at ss_cold alone. Which runs stop
-changes from one clean build to the next, since Magic's extraction of the same drawing is not
-the same from build to build; the cause is not found (whole_circuit_stops). On the extraction
+changes from one clean build to the next, since the drawing was not the same from build to build
+(the trunks' order followed Python's string hashing, repaired after that run, with the benches
+not rerun); why Newton's method fails at IREF is not found (whole_circuit_stops). On the extraction
 the misses are: the bandwidth at slow silicon, 85 C (R2 follows mobility); the phase margin of
 CCII1 with VR low at fast silicon, -40 C; the gain error under mismatch (one sample near 0.5 dB);
 THD at ff_hot, -39.79 dB, from odd harmonics up to the 15th (-40.51 and -40.25 dB at tt and

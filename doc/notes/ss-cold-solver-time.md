@@ -65,11 +65,11 @@ in the local .ci/run of 6c3d8ed the same deck stopped at tt (0.080 us, IREF) and
 at every corner, stopped at tt at the gain step (4.0003 us, IREF, as in the run of a820eab) and
 at ss_cold in the ramp (0.104 us).
 
-The stops come and go between clean builds. Magic's extraction of the drawn core is not the
+The stops come and go between clean builds. The extraction of the drawn core was not the
 same from one clean build to the next: the merged netlists of two builds of the same commit's
 drawing differ in 806 lines, all capacitors (Cw18 from CLAMP to CCII2's bulk node 3.78e-17 F in
-one, 4.36e-17 F in the other). The GDS files differ in 6,844 bytes, which were not traced to
-geometry or to the cells' time stamps. So the whole-circuit runs stand near a point where
+one, 4.36e-17 F in the other). The drawing itself differed: the trunks' order followed Python's string hashing (the note
+"Drawing of the core not the same from one build to the next", repaired since). So the whole-circuit runs stand near a point where
 Newton's method fails at IREF when the sleep shunts or the clamps switch, and a small change of
 the extracted load decides whether a run gets through. Cause not found; open in signoff/pending
 (whole_circuit_stops).
