@@ -149,6 +149,13 @@ python3 -m pip install -r requirements.txt
 make check
 ```
 
+The last local `.ci/run` (fa679b9, a clean clone, an empty HOME, 8 cores, no other run sharing
+them), the first on a drawing that is the same from build to build, ended SIGNOFF OPEN: every
+whole-circuit run went through, and all that failed is in `signoff/pending`. It took 43 min 49 s
+of wall time and 215 CPU-minutes (user 12,834 s, system 45 s, from `/usr/bin/time -v`). The table
+above is from the earlier run of 6c3d8ed; the rows of fa679b9's run that differ are named with
+their figures in `signoff/pending` (THD -39.81 / -39.62 / -38.76 dB, missed at every corner).
+
 CI's time, from `/usr/bin/time -v` around `.ci/run` on a clean clone with an empty HOME, on this
 machine's 8 cores with no other run sharing them: the run of 6c3d8ed took 41 min 46 s of wall
 time and 160 CPU-minutes (user 9,557 s, system 42 s), with the system and cycle runs at tt and
