@@ -480,8 +480,9 @@ state in the ``.ci/run`` of 6c3d8ed (2026-12-24).
        serves the THD and long-tone rows; no bench raises its time-out.
      - The ``.ci/run`` of 6c3d8ed (2026-12-24): 41 min 46 s of wall time on 8 cores and 160 CPU-minutes (user 9,557 s, system 42 s, /usr/bin/time -v), SIGNOFF FAIL: the system and cycle runs stopped at tt and ss_cold (signoff/pending, whole_circuit_stops), which also cut those runs short. The cycle run at ff_hot took about 26 CPU-minutes, over the 15 minutes of one core that a single run may take (signoff/pending, ci_run_time); every other run took under 9 CPU-minutes. The run of c509a7e, complete but for the system run at ss_cold, took 38 min 57 s and 188 CPU-minutes.
    * - CR9
-     - ``gain`` with 20 mismatch samples a corner: one sample near 0.5 dB at every corner, one
-       device pair suspected.
+     - ``gain`` under mismatch: some draws at ss_cold cut CCII2's output branch off at idle
+       (CCII1's X-to-Z offset, 1 + n times, exceeds the Z-side sink) and miss far beyond the fixed
+       samples.
      - major
-     - Not built yet: the pair was not traced.
-     - ``gain`` under mismatch the worst sample (sample 8) gives 0.472 (tt), 0.525 (ss_cold) and 0.467 dB (ff_hot), and ss_cold sample 7 has no operating point at n = 4, VR top, missed (signoff/pending, gain_error_mismatch).
+     - Not built yet.
+     - signoff/pending, gain_error_mismatch.

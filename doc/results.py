@@ -1,14 +1,21 @@
 #!/usr/bin/env python3
 """Print the README's table of results from a sign-off run's own table and values.
 
-Usage: python3 doc/results.py "run label" SPEC_DIR
+Usage, from the project's root: python3 doc/results.py "run label" SPEC_DIR
 SPEC_DIR is a run's build/signoff/volant/spec, holding signoff's table.md and values.csv. Every
-status is signoff's own, as its table prints it, and every figure is a value it recorded; this
-script judges nothing. A corner where a row holds and signoff recorded no value reads "no value".
-A row run at the ends of the temperature range at each corner's process and supply shows the worst
-of them, with its temperature. signoff names as "schematic" every netlist that is not the macro's
-layout, also where the configuration puts a cell's extraction into it; the View column names that
-extraction for every row whose bench simulates a deck.
+figure is a value that signoff recorded, and every status is signoff's own, as its table prints
+it, but for the one case below; this script judges nothing. A corner where a row holds and
+signoff recorded no value reads "no value". A row run at the ends of the temperature range at each
+corner's process and supply shows the worst of them, with its temperature. signoff names as
+"schematic" every netlist that is not the macro's layout, also where the configuration puts a
+cell's extraction into it; the View column names that extraction for every row whose bench
+simulates a deck.
+
+The one case: a row that signoff's table calls "not measured" and that the project's open list,
+signoff/pending, records as missed (its reason begins with "missed") reads "missed
+(signoff/pending); signoff: not measured", so that a record without the row's figures does not
+hide a miss that the open list gives with its figures. A line of the open list that is neither a
+comment nor a key with a reason stops the script.
 """
 import csv
 import pathlib
@@ -17,6 +24,8 @@ import tomllib
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 CONFIGURATION = ("signoff/volant.limits.toml", "signoff/volant.toml")
+PENDING = "signoff/pending"
+SPEC_KEY = "volant:spec:"
 
 
 class RecordError(Exception):
@@ -58,6 +67,31 @@ def read_table(path):
             raise RecordError(f"{path}:{number}: {len(cells)} cells, header has {len(header)}")
         statuses[cells[0]] = cells[header.index("Status")]
     return statuses
+
+
+def read_pending(path=PENDING):
+    """{row: reason} of the open list's rows of the specification (keys volant:spec:ROW)."""
+    try:
+        lines = pathlib.Path(path).read_text().splitlines()
+    except OSError as error:
+        raise RecordError(f"cannot read {path}: {error}") from error
+    reasons = {}
+    for number, line in enumerate(lines, start=1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        words = line.split(None, 1)
+        if len(words) != 2:
+            raise RecordError(f"{path}:{number}: a key with no reason")
+        if words[0].startswith(SPEC_KEY):
+            reasons[words[0][len(SPEC_KEY):]] = words[1].strip()
+    return reasons
+
+
+def shown_status(status, reason):
+    """signoff's status, or the open list's miss where signoff measured nothing."""
+    if status == "not measured" and reason is not None and reason.startswith("missed"):
+        return "missed (signoff/pending); signoff: not measured"
+    return status
 
 
 def split_where(where):
@@ -118,8 +152,10 @@ def view_of(row, netlists, extracted, decks):
     return ", ".join(names)
 
 
-def table(label, spec_dir, rows, extracted=(), decks=()):
+def table(label, spec_dir, rows, extracted=(), decks=(), pending=None):
+    """The README's table; pending is {row: reason} of the open list, or None for no list."""
     spec_dir = pathlib.Path(spec_dir)
+    pending = pending or {}
     statuses = read_table(spec_dir / "table.md")
     values, views = read_values(spec_dir / "values.csv")
     lines = [f"Figures and statuses from signoff's table of {label}; the worst sample at each "
@@ -145,6 +181,7 @@ def table(label, spec_dir, rows, extracted=(), decks=()):
             else:
                 cells.append("no value" if corner in wanted else "")
         view = view_of(row, views.get(name, set()), extracted, decks)
+        status = shown_status(status, pending.get(name))
         lines.append(f"| {name} | {limit_text(row)} | {' | '.join(cells)} | {view} | {status} |")
     return "\n".join(lines)
 
@@ -155,7 +192,7 @@ def main(argv):
         return 2
     try:
         extracted, decks = extracted_cells()
-        print(table(argv[1], argv[2], rows_of(CONFIGURATION), extracted, decks))
+        print(table(argv[1], argv[2], rows_of(CONFIGURATION), extracted, decks, read_pending()))
     except RecordError as error:
         print(f"results: {error}", file=sys.stderr)
         return 1

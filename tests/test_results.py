@@ -83,3 +83,33 @@ def test_garbled_temperature_or_sample_fails(where, tmp_path):
     values.write_text(values.read_text() + f"bandwidth,{where},1.0,MHz,schematic\n")
     with pytest.raises(results.RecordError):
         results.table("a test run", tmp_path, ROWS)
+
+
+def test_open_list_shows_a_miss_that_signoff_did_not_measure():
+    pending = results.read_pending(CASES / "results" / "pending")
+    assert set(pending) == {"gain_error_mismatch", "bandwidth", "sleep_current"}
+    line = {line.split(" | ")[0].strip("| "): line for line in
+            results.table("a test run", CASES / "results", ROWS, pending=pending).splitlines()[4:]}
+    assert line["gain_error_mismatch"].endswith(
+        "| missed (signoff/pending); signoff: not measured |")
+    # a status that signoff judged stays signoff's own
+    assert line["bandwidth"].endswith("| missed on the schematic |")
+    assert line["sleep_current"].endswith("| met on the schematic |")
+
+
+def test_open_list_row_that_is_not_a_miss_keeps_not_measured():
+    line = {line.split(" | ")[0].strip("| "): line for line in
+            results.table("a test run", CASES / "results", ROWS,
+                          pending={"gain_error_mismatch": "the bench is not built yet"}
+                          ).splitlines()[4:]}
+    assert line["gain_error_mismatch"].endswith("| not measured |")
+
+
+@pytest.mark.parametrize("damage", ["missing", "key_alone"])
+def test_missing_or_garbled_open_list_fails(damage, tmp_path):
+    pending = tmp_path / "pending"
+    if damage == "key_alone":
+        pending.write_text((CASES / "results" / "pending").read_text()
+                           + "volant:spec:thd\n")
+    with pytest.raises(results.RecordError):
+        results.read_pending(pending)
