@@ -88,8 +88,8 @@ def read_pending(path=PENDING):
 
 
 def shown_status(status, reason):
-    """signoff's status, or the open list's miss where signoff measured nothing."""
-    if status == "not measured" and reason is not None and reason.startswith("missed"):
+    """signoff's status, or the open list's miss where signoff measured nothing ("" for no row)."""
+    if status == "not measured" and reason.startswith("missed"):
         return "missed (signoff/pending); signoff: not measured"
     return status
 
@@ -181,7 +181,7 @@ def table(label, spec_dir, rows, extracted=(), decks=(), pending=None):
             else:
                 cells.append("no value" if corner in wanted else "")
         view = view_of(row, views.get(name, set()), extracted, decks)
-        status = shown_status(status, pending.get(name))
+        status = shown_status(status, pending.get(name, ""))
         lines.append(f"| {name} | {limit_text(row)} | {' | '.join(cells)} | {view} | {status} |")
     return "\n".join(lines)
 

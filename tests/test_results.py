@@ -20,9 +20,9 @@ ROWS = [
 ]
 
 
-def lines_of(folder):
+def lines_of(folder, pending=None):
     return {line.split(" | ")[0].strip("| "): line
-            for line in results.table("a test run", folder, ROWS).splitlines()[4:]}
+            for line in results.table("a test run", folder, ROWS, pending=pending).splitlines()[4:]}
 
 
 def test_status_and_figures_are_signoffs():
@@ -88,8 +88,7 @@ def test_garbled_temperature_or_sample_fails(where, tmp_path):
 def test_open_list_shows_a_miss_that_signoff_did_not_measure():
     pending = results.read_pending(CASES / "results" / "pending")
     assert set(pending) == {"gain_error_mismatch", "bandwidth", "sleep_current"}
-    line = {line.split(" | ")[0].strip("| "): line for line in
-            results.table("a test run", CASES / "results", ROWS, pending=pending).splitlines()[4:]}
+    line = lines_of(CASES / "results", pending)
     assert line["gain_error_mismatch"].endswith(
         "| missed (signoff/pending); signoff: not measured |")
     # a status that signoff judged stays signoff's own
@@ -98,10 +97,7 @@ def test_open_list_shows_a_miss_that_signoff_did_not_measure():
 
 
 def test_open_list_row_that_is_not_a_miss_keeps_not_measured():
-    line = {line.split(" | ")[0].strip("| "): line for line in
-            results.table("a test run", CASES / "results", ROWS,
-                          pending={"gain_error_mismatch": "the bench is not built yet"}
-                          ).splitlines()[4:]}
+    line = lines_of(CASES / "results", {"gain_error_mismatch": "the bench is not built yet"})
     assert line["gain_error_mismatch"].endswith("| not measured |")
 
 
